@@ -27,10 +27,10 @@ rd1 d1_s d1 100
 rd0 d0_s d0 100
 
 * FIRST INTEGRATOR, AMPLIFIER AND CMFB APART
-xbias ibias vbp vrep vren vbd icm1 icm2 vdd 0 bias
+xbias ibias vbp vrep vren vbd cmc icm2 vdd 0 bias $ the CMFB current enters cmc on the cmfb side of the probe
 xnet inp inn vgp vgn outp outn vrefp vrefn p1 p1d p2 d1 d0 vdd 0 int_network unit=11.03
-xop vgp_amp vgn_amp outp outn cmc_amp vbp vrep vren p1 p2 vdd 0 opamp
-xcm outp outn cmc vrefp vrefn vbd icm1 p1 p1b p2 p2b vdd 0 cmfb
+xop vgp_amp vgn_amp outp outn cmc_amp vbp vrep vren p1 p2 vdd vdd vdd 0 opamp
+xcm outp outn cmc vrefp vrefn vbd p1 p1b p2 p2b vdd 0 cmfb
 
 * NEXT STAGE
 * The second integrator's input switches and sampling caps load the outputs. Its top plates

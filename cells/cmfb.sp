@@ -1,10 +1,10 @@
-.subckt cmfb outp outn cmc vrefp vrefn vbd icm p1 p1b p2 p2b vdd vss
+.subckt cmfb senp senn cmc vrefp vrefn vbd p1 p1b p2 p2b vdd vss
 
 * SENSE CAPS, 2 UNITS OF 0.1 PF FROM EACH OUTPUT
-xcsp1 sense outp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-xcsp2 sense outp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-xcsn1 sense outn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-xcsn2 sense outn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcsp1 sense senp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcsp2 sense senp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcsn1 sense senn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcsn2 sense senn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
 * REFRESH CAPS, ONE UNIT A SIDE
 * Charged to vrefp - vbd and vrefn - vbd in p2, so the outputs average to 0.75 V when sense sits at vbd.
@@ -13,14 +13,15 @@ xcrn refn_top refn_bottom sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
 * OUTPUT AND VREFP SWITCHES
 xbrp vrefp refp_bottom p2 vdd vss bootswitch
-xbop outp refp_bottom p1 vdd vss bootswitch
-xbon outn refn_bottom p1 vdd vss bootswitch
+xbop senp refp_bottom p1 vdd vss bootswitch
+xbon senn refn_bottom p1 vdd vss bootswitch
 
 * VREFN SWITCH
 xsrn refn_bottom p2 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * VBD AND SENSE SWITCHES
-* Both plates sit near 0.5 V, where a plain nfet still has 0.2 V of overdrive at slow_cold.
+* Both plates sit near vbd (0.62 V at slow_cold), where these nfets run about 0.13 V below
+* threshold. They only move the small charge of a refresh, so weak inversion is enough.
 xsbp refp_top p2 vbd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsbn refn_top p2 vbd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xssp refp_top p1 sense vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -30,12 +31,8 @@ xssn refn_top p1 sense vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 * Two half switches open on p1 falling, so one full-size dummy on p1b takes their charge back.
 xds sense p1b sense vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* BIAS FEED
-* icm and cmc are one node. The strap is kept as a short poly link so the two pins stay distinct.
-xrf icm cmc vss sky130_fd_pr__res_high_po w=1.41 l=1.5
-
 * STEERING STAGE
-* The stealer takes 2 uA of the 10 uA from icm at the nominal common mode. Its gm is about 0.3
+* The stealer takes 2 uA of the 10 uA that the bias cell feeds into cmc at the nominal common mode. Its gm is about 0.3
 * of the diode pair's, which keeps the diode pole far above the common-mode crossover.
 xmd1 cmc cmc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two op-amp load units, 8 uA
 xmd2 cmc cmc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -43,8 +40,8 @@ xms cmc sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 
 * WIRE LOAD
 * Bottom plates carry about 5 % of their MIM.
-cw_outp outp vss 30f
-cw_outn outn vss 30f
+cw_senp senp vss 30f
+cw_senn senn vss 30f
 cw_sense sense vss 10f
 cw_refp_top refp_top vss 5f
 cw_refn_top refn_top vss 5f
@@ -54,7 +51,6 @@ cw_cmc cmc vss 10f
 cw_vrefp vrefp vss 10f
 cw_vrefn vrefn vss 10f
 cw_vbd vbd vss 10f
-cw_icm icm vss 10f
 cw_p1 p1 vss 10f
 cw_p1b p1b vss 10f
 cw_p2 p2 vss 10f

@@ -68,5 +68,6 @@ xnet inp inn vgp vgn outp outn vrefp vrefn p1 p1d p2 d1 d0 vdd vss int_network u
 
 * AMPLIFIER
 * Ci from outp returns to inn, so outp integrates the positive side's Cs (vinp - vref).
-xamp vgp vgn outp outn vbp vrep vren vbd icm vrefp vrefn p1 p1b p2 p2b vdd vss amp
+* The sense inputs and the output-stage supplies are joined here, outside the drawn amp.
+xamp vgp vgn outp outn outp outn vdd vdd vbp vrep vren vbd icm vrefp vrefn p1 p1b p2 p2b vdd vss amp
 .ends integrator
