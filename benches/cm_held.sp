@@ -19,7 +19,7 @@ rinn2 inp_board inn2 1k
 vd0_src d0_board 0 pwl(0 0 {10u+150.5/fclk+6n} 0 {10u+150.5/fclk+8n} {vdd} {10u+151/fclk-8n} {vdd} {10u+151/fclk-6n} 0)
 rd0 d0_board d0 100
 
-xphases clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 phases
+xphases clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 phases
 xbias ibias vbp vrep vren vbd icm1 icm2 vdd 0 bias
 xpos inp inn outp outn vrefp vrefn p1 p1b p1d p2 p2b 0 d0 vbp vrep vren vbd icm1 vdd 0 integrator unit=11.03
 xneg inp2 inn2 outp2 outn2 vrefp vrefn p1 p1b p1d p2 p2b d0 0 vbp vrep vren vbd icm2 vdd 0 integrator unit=11.03

@@ -24,7 +24,7 @@ rinp inp_board inp 1k
 vinn_src inn_board 0 pwl(0 0 10u {vcm} 156.38u {vcm} 156.382u {vcm-0.15})
 rinn inn_board inn 1k
 
-xphases clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 phases
+xphases clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 phases
 xdac q qb p2d d1 d1b d0 d0b vdd 0 dac_driver
 xbias ibias vbp vrep vren vbd icm1 icm2 vdd 0 bias
 xint inp inn outp outn vrefp vrefn p1 p1b p1d p2 p2b d1 d0 vbp vrep vren vbd icm1 vdd 0 integrator unit=11.03

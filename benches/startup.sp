@@ -9,7 +9,7 @@ vin_src in_board 0 pwl(0 0 10u {vcm})
 rinp in_board inp 1k
 rinn in_board inn 1k
 
-xphases clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 phases
+xphases clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 phases
 xbias ibias vbp vrep vren vbd icm1 icm2 vdd 0 bias
 xint inp inn outp outn vrefp vrefn p1 p1b p1d p2 p2b 0 0 vbp vrep vren vbd icm1 vdd 0 integrator unit=11.03
 

@@ -29,18 +29,30 @@ xbufn2n resetb outnn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xbufn2p resetb outnn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SR LATCH
-* The qb gate pulls up harder and q carries more capacitance, so a slow supply
-* ramp with both latch inputs high leaves q low.
-xsetqna q resetb setqmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsetqnb setqmid qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsetqpa q resetb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsetqpb q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, q loses at power-up
-xsetqbna qb setb setqbmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsetqbnb setqbmid q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsetqbpa qb setb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsetqbpb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong, qb wins at power-up
-xpowerq q vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, holds q down during the ramp
-xpowerqb vdd qb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, lifts qb with the supply
+* The stateb gate pulls up harder and state carries more capacitance, so a slow supply
+* ramp with both latch inputs high leaves state low.
+xsetqna state resetb setqmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsetqnb setqmid stateb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsetqpa state resetb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsetqpb state stateb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, state loses at power-up
+xsetqbna stateb setb setqbmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsetqbnb setqbmid state vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsetqbpa stateb setb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsetqbpb stateb state vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong, stateb wins at power-up
+xpowerq state vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, holds state down during the ramp
+xpowerqb vdd stateb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, lifts stateb with the supply
+
+* OUTPUT DELAY
+* Each output follows the latch through two long-channel inverters, because the strobe leads
+* p1 and the bit must still change at least 5 ns after clk rises at fast_hot.
+xdelq1n stateqn state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelq1p stateqn state vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdelq2n q stateqn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.85 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 40 fF of bit line and dac_driver
+xdelq2p q stateqn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.85 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdelqb1n statebn stateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelqb1p statebn stateb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdelqb2n qb statebn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.85 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdelqb2p qb statebn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.85 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * WIRE LOADS
 cw_tail tail vss 2f
@@ -56,8 +68,12 @@ cw_outpn outpn vss 2f
 cw_setb setb vss 2f
 cw_outnn outnn vss 2f
 cw_resetb resetb vss 2f
-cw_q q vss 3f
+cw_state state vss 3f
 cw_setqmid setqmid vss 2f
-cw_qb qb vss 4f
+cw_stateb stateb vss 4f
 cw_setqbmid setqbmid vss 2f
+cw_stateqn stateqn vss 2f
+cw_statebn statebn vss 2f
+cw_q q vss 3f
+cw_qb qb vss 3f
 .ends

@@ -2,7 +2,7 @@
 .subckt modulator inp inn vrefp vrefn ibias clk bit vdd vss
 
 * CLOCKING
-xphases clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss phases
+xphases clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss phases
 
 * BIAS
 xbias ibias vbp vrep vren vbd icm1 icm2 vdd vss bias
@@ -12,7 +12,9 @@ xint1 inp inn v1p v1n vrefp vrefn p1 p1b p1d p2 p2b d1 d0 vbp vrep vren vbd icm1
 xint2 v1p v1n v2p v2n vrefp vrefn p1 p1b p1d p2 p2b d1 d0 vbp vrep vren vbd icm2 vdd vss integrator unit=5.44
 
 * QUANTIZER AND DAC
-xcomp v2p v2n p1 bit qb vdd vss comparator
+* The comparator is clocked by strobe, a copy of p1 that rises 2 to 5 ns earlier, because the
+* second integrator's CMFB refresh caps land on v2p and v2n when p1 rises.
+xcomp v2p v2n strobe bit qb vdd vss comparator
 xdac bit qb p2d d1 d1b d0 d0b vdd vss dac_driver
 
 * WIRE LOAD
@@ -25,6 +27,7 @@ cw_p2 p2 vss 80f
 cw_p2b p2b vss 60f
 cw_p2d p2d vss 20f
 cw_p2db p2db vss 5f
+cw_strobe strobe vss 20f
 cw_d1 d1 vss 50f
 cw_d1b d1b vss 5f
 cw_d0 d0 vss 50f

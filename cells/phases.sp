@@ -1,4 +1,4 @@
-.subckt phases clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
+.subckt phases clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss
 
 * INPUT BUFFER
 xinclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on the clock source
@@ -46,6 +46,14 @@ xdly23n d2_3 d2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.85 ad=0.1218 as=0.1
 xdly23p d2_3 d2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.85 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xdly24n n2d d2_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.85 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdly24p n2d d2_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.85 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* COMPARATOR STROBE
+* Taken from n1, ahead of the delay chain and the p1 gate, so the comparator has decided
+* before p1 closes the CMFB refresh switches on the second integrator's outputs.
+xstrobe1n strobebn n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstrobe1p strobebn n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xstrobe2n strobe strobebn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator clock and 20 fF of wire
+xstrobe2p strobe strobebn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * DRIVERS 1
 xgate1na p1n n1 gate1mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rises only with the delayed copy
@@ -110,6 +118,8 @@ cw_d2_1 d2_1 vss 2f
 cw_d2_2 d2_2 vss 2f
 cw_d2_3 d2_3 vss 2f
 cw_n2d n2d vss 2f
+cw_strobebn strobebn vss 2f
+cw_strobe strobe vss 3f
 cw_p1n p1n vss 2f
 cw_gate1mid gate1mid vss 2f
 cw_p1 p1 vss 20f
