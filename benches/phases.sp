@@ -5,9 +5,10 @@ phases: non-overlap, delayed phases, integration window and bit timing, loaded a
 xphases clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 phases
 
 * QUANTIZER AND DAC
-* The input swaps between +20 mV and -20 mV at each falling clock edge, so the bit changes every cycle.
-vcompp_src compp_board 0 pulse({vcm-0.01} {vcm+0.01} {10u+0.5/fclk} 1n 1n {1/fclk-1n} {2/fclk})
-vcompn_src compn_board 0 pulse({vcm+0.01} {vcm-0.01} {10u+0.5/fclk} 1n 1n {1/fclk-1n} {2/fclk})
+* The input swaps between +100 mV and -100 mV at each falling clock edge, so the bit changes every
+* cycle whatever the offset.
+vcompp_src compp_board 0 pulse({vcm-0.05} {vcm+0.05} {10u+0.5/fclk} 1n 1n {1/fclk-1n} {2/fclk})
+vcompn_src compn_board 0 pulse({vcm+0.05} {vcm-0.05} {10u+0.5/fclk} 1n 1n {1/fclk-1n} {2/fclk})
 rcompp compp_board compp 1k
 rcompn compn_board compn 1k
 xcomp compp compn strobe q qb vdd 0 comparator

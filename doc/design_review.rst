@@ -150,3 +150,33 @@ A second reading of the plan against the specification gave the case below.
        the common mode settles near 0.55 V and moves with signal.
      - The CMFB switches that touch an output or vrefp are ``bootswitch`` cells.
      - ``cm_startup`` row, and the held-output common-mode run at slow_cold
+
+Review of the first circuit
+---------------------------
+
+The landed circuit was reviewed from its netlists and benches. The finding below changed a cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 17
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R19
+     - low
+     - The comparator decides on the p1 edge that also connects the second integrator's CMFB
+       refresh caps to its outputs, a kick of about 0.13 (0.5 V - v2) that the loop absorbs as
+       quantizer offset. In ``signoff sim signoff/modulator.toml kick --corner C`` (schematic)
+       the kick peaks at 66.6, 39.9 and 66.4 mV at tt, slow_cold and fast_hot. Within the time a
+       decision 0.05 mV from the threshold takes (0.88, 2.76 and 0.48 ns), the input of a
+       comparator clocked by p1 moves by 14.8, 40.1 and 12.1 mV.
+     - The comparator is clocked by strobe, a new output of the phases cell taken from n1 ahead
+       of the delay chain and the p1 gate, which leads p1 by 2.4 to 4.7 ns. In the same runs
+       the strobed comparator's input moves by 2.1, 2.0 and 2.6 mV, its own kickback. Two
+       long-channel inverters on each comparator output keep the bit changing 6.8 to 15.9 ns
+       after clk. The modulator's ports are unchanged, and at tt its density at 0.2 V is still
+       0.6992.
+     - ``kick`` bench (no rows, run by hand), ``phases_bit_delay`` rows, ``density`` row

@@ -1,0 +1,254 @@
+first integrator, slew rate of full-scale steps and output range from a slow staircase
+.include benches/board.sp
+.include benches/clock.sp
+.include cells/integrator.sp
+.include cells/amp.sp
+.param period={1/fclk}
+
+* INPUT AND DECISIONS
+* Each cycle moves the differential output by 0.5 (vin - vref), where vref is +0.5 V with q high.
+* Cycles 0 to 23: 0.5 V in with q high, so the outputs hold while the battery and the CMFB settle.
+* Cycles 24 to 27: -0.5 V in with q high, then 0.5 V with q low, twice. Each side steps 0.25 V
+*   and back, a full-scale input against the opposite DAC level.
+* Cycles 28 to 41: 0.3 V in, 50 mV a side a cycle, outp down into its rail.
+* Cycles 42 to 71: 0.7 V in, 50 mV a side a cycle, outp up across the whole range into the other.
+* The input changes in p2, while its switches are open.
+vinp_src inp_board 0 pwl(
++ 0 0 10u {vcm+0.25} {10u+23.75*period} {vcm+0.25} {10u+23.75*period+2n} {vcm-0.25}
++ {10u+24.75*period} {vcm-0.25} {10u+24.75*period+2n} {vcm+0.25} {10u+25.75*period} {vcm+0.25} {10u+25.75*period+2n} {vcm-0.25}
++ {10u+26.75*period} {vcm-0.25} {10u+26.75*period+2n} {vcm+0.25} {10u+27.75*period} {vcm+0.25} {10u+27.75*period+2n} {vcm+0.15}
++ {10u+41.75*period} {vcm+0.15} {10u+41.75*period+2n} {vcm+0.35}
++ )
+vinn_src inn_board 0 pwl(
++ 0 0 10u {vcm-0.25} {10u+23.75*period} {vcm-0.25} {10u+23.75*period+2n} {vcm+0.25}
++ {10u+24.75*period} {vcm+0.25} {10u+24.75*period+2n} {vcm-0.25} {10u+25.75*period} {vcm-0.25} {10u+25.75*period+2n} {vcm+0.25}
++ {10u+26.75*period} {vcm+0.25} {10u+26.75*period+2n} {vcm-0.25} {10u+27.75*period} {vcm-0.25} {10u+27.75*period+2n} {vcm-0.15}
++ {10u+41.75*period} {vcm-0.15} {10u+41.75*period+2n} {vcm-0.35}
++ )
+rinp inp_board inp 1k
+rinn inn_board inn 1k
+vq_src q_board 0 pwl(
++ 0 0 10u {vdd} {10u+25*period+10n} {vdd} {10u+25*period+12n} 0
++ {10u+26*period+10n} 0 {10u+26*period+12n} {vdd} {10u+27*period+10n} {vdd} {10u+27*period+12n} 0
++ {10u+28*period+10n} 0 {10u+28*period+12n} {vdd}
++ )
+vqb_src qb_board 0 pwl(
++ 0 0 10u 0 {10u+25*period+10n} 0 {10u+25*period+12n} {vdd}
++ {10u+26*period+10n} {vdd} {10u+26*period+12n} 0 {10u+27*period+10n} 0 {10u+27*period+12n} {vdd}
++ {10u+28*period+10n} {vdd} {10u+28*period+12n} 0
++ )
+rq q_board q 100
+rqb qb_board qb 100
+
+xphases clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 phases
+xdac q qb p2d d1 d1b d0 d0b vdd 0 dac_driver
+xbias ibias vbp vrep vren vbd icm1 icm2 vdd 0 bias
+xint inp inn outp outn vrefp vrefn p1 p1b p1d p2 p2b d1 d0 vbp vrep vren vbd icm1 vdd 0 integrator unit=11.03
+
+* NEXT STAGE
+xs2p outp l2p p1d vdd 0 bootswitch
+xs2n outn l2n p1d vdd 0 bootswitch
+xc2p1 0 l2p sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xc2p2 0 l2p sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xc2p3 0 l2p sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xc2p4 0 l2p sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xc2n1 0 l2n sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xc2n2 0 l2n sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xc2n3 0 l2n sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xc2n4 0 l2n sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+
+vperiod nperiod 0 {period}
+
+* The range edges are read from 0.2 mV changes in 50 mV steps.
+.options reltol=1e-4
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(vdd) v(nperiod)
+
+tran 10n 80.4u
+let period = v(nperiod)[0]
+define vmin(x, y) x + (y - x)*(y lt x)
+define vmax(x, y) x + (y - x)*(y gt x)
+
+* SLEW
+* 20 % to 80 % of each side's step in the integration phases of cycles 24 to 27. When p2 closes
+* the outputs first glitch and jump the wrong way through Ci, so the step is timed from the last
+* passage through its 20 % level to the first through 80 % after it.
+let slew_p = 1e3
+let slew_n = 1e3
+let k = 24
+while k < 28
+  let t_start = 10u + (k + 0.5)*period
+  let t_end = 10u + (k + 1)*period - 5n
+  meas tran p_start find v(outp) at=$&t_start
+  meas tran p_end find v(outp) at=$&t_end
+  meas tran n_start find v(outn) at=$&t_start
+  meas tran n_end find v(outn) at=$&t_end
+  let p_20 = p_start + 0.2*(p_end - p_start)
+  let p_80 = p_start + 0.8*(p_end - p_start)
+  let n_20 = n_start + 0.2*(n_end - n_start)
+  let n_80 = n_start + 0.8*(n_end - n_start)
+  if p_end < p_start
+    set p_edge = fall
+    set n_edge = rise
+  else
+    set p_edge = rise
+    set n_edge = fall
+  end
+  meas tran tp_20 when v(outp)=$&p_20 $p_edge=LAST from=$&t_start to=$&t_end
+  meas tran tp_80 when v(outp)=$&p_80 $p_edge=1 from=$&tp_20 to=$&t_end
+  meas tran tn_20 when v(outn)=$&n_20 $n_edge=LAST from=$&t_start to=$&t_end
+  meas tran tn_80 when v(outn)=$&n_80 $n_edge=1 from=$&tn_20 to=$&t_end
+  let slew_p = vmin(slew_p, 0.6*abs(p_end - p_start)/(tp_80 - tp_20)/1e6)
+  let slew_n = vmin(slew_n, 0.6*abs(n_end - n_start)/(tn_80 - tn_20)/1e6)
+  let k = k + 1
+end
+
+* OUTPUT RANGE
+* A side's range ends where its step on the way up the staircase differs by 0.35 % from its
+* step at the common mode. That error is 1/(A beta) for A = 54 dB, the gain row, with beta = 0.57
+* in the integration phase. Each edge is interpolated between the last good step and the first
+* bad one, going outward from the common mode. The first step up from the rail is left out.
+let limit = 0.0035
+
+* OUTP
+let best = 1
+let mid = 43
+let k = 43
+while k < 72
+  let t_now = 10u + (k + 1)*period - 5n
+  let t_prev = t_now - period
+  meas tran now find v(outp) at=$&t_now
+  meas tran prev find v(outp) at=$&t_prev
+  let distance = abs((now + prev)/2 - 0.75)
+  if distance < best
+    let best = distance
+    let mid = k
+    let reference = abs(now - prev)
+  end
+  let k = k + 1
+end
+let last_level = 0.75
+let last_error = 0
+let range_high_p = 0
+let done = 0
+let k = mid + 1
+while k < 72
+  if done = 0
+    let t_now = 10u + (k + 1)*period - 5n
+    let t_prev = t_now - period
+    meas tran now find v(outp) at=$&t_now
+    meas tran prev find v(outp) at=$&t_prev
+    let level = (now + prev)/2
+    let error = abs(abs(now - prev)/reference - 1)
+    if error > limit
+      let range_high_p = last_level + (level - last_level)*(limit - last_error)/(error - last_error)
+      let done = 1
+    else
+      let range_high_p = level
+      let last_level = level
+      let last_error = error
+    end
+  end
+  let k = k + 1
+end
+let last_level = 0.75
+let last_error = 0
+let range_low_p = 0
+let done = 0
+let k = mid - 1
+while k > 42
+  if done = 0
+    let t_now = 10u + (k + 1)*period - 5n
+    let t_prev = t_now - period
+    meas tran now find v(outp) at=$&t_now
+    meas tran prev find v(outp) at=$&t_prev
+    let level = (now + prev)/2
+    let error = abs(abs(now - prev)/reference - 1)
+    if error > limit
+      let range_low_p = last_level + (level - last_level)*(limit - last_error)/(error - last_error)
+      let done = 1
+    else
+      let range_low_p = level
+      let last_level = level
+      let last_error = error
+    end
+  end
+  let k = k - 1
+end
+
+* OUTN
+let best = 1
+let mid = 43
+let k = 43
+while k < 72
+  let t_now = 10u + (k + 1)*period - 5n
+  let t_prev = t_now - period
+  meas tran now find v(outn) at=$&t_now
+  meas tran prev find v(outn) at=$&t_prev
+  let distance = abs((now + prev)/2 - 0.75)
+  if distance < best
+    let best = distance
+    let mid = k
+    let reference = abs(now - prev)
+  end
+  let k = k + 1
+end
+let last_level = 0.75
+let last_error = 0
+let range_low_n = 0
+let done = 0
+let k = mid + 1
+while k < 72
+  if done = 0
+    let t_now = 10u + (k + 1)*period - 5n
+    let t_prev = t_now - period
+    meas tran now find v(outn) at=$&t_now
+    meas tran prev find v(outn) at=$&t_prev
+    let level = (now + prev)/2
+    let error = abs(abs(now - prev)/reference - 1)
+    if error > limit
+      let range_low_n = last_level + (level - last_level)*(limit - last_error)/(error - last_error)
+      let done = 1
+    else
+      let range_low_n = level
+      let last_level = level
+      let last_error = error
+    end
+  end
+  let k = k + 1
+end
+let last_level = 0.75
+let last_error = 0
+let range_high_n = 0
+let done = 0
+let k = mid - 1
+while k > 42
+  if done = 0
+    let t_now = 10u + (k + 1)*period - 5n
+    let t_prev = t_now - period
+    meas tran now find v(outn) at=$&t_now
+    meas tran prev find v(outn) at=$&t_prev
+    let level = (now + prev)/2
+    let error = abs(abs(now - prev)/reference - 1)
+    if error > limit
+      let range_high_n = last_level + (level - last_level)*(limit - last_error)/(error - last_error)
+      let done = 1
+    else
+      let range_high_n = level
+      let last_level = level
+      let last_error = error
+    end
+  end
+  let k = k - 1
+end
+
+echo "slew_pos_v_per_us = $&slew_p"
+echo "slew_neg_v_per_us = $&slew_n"
+echo "range_low_pos_v = $&range_low_p"
+echo "range_high_pos_v = $&range_high_p"
+echo "range_low_neg_v = $&range_low_n"
+echo "range_high_neg_v = $&range_high_n"
+.endc
+.end

@@ -6,6 +6,8 @@ Each entry is a failure met while the design was built, with its cause and its f
 
 - **CMFB diode too small.** The cmc diode was one load unit while each side's loads are two, so it carried 4 uA and the stealer had to take 6 uA. The output common mode sat 58 mV high at tt. The diode is now two units (8 uA), with 2 uA in the stealer, and the error is about 3 mV.
 - **GBW at its floor at slow_cold.** With Cc = 1.5 pF the GBW was 12.5 MHz at slow_cold, where the MIM is high, against the 12 MHz floor. Cc is now 1.3 pF (three units of 0.43 pF), for 14 to 15.5 MHz, and the slew is still about 5 V/us a side from 8 uA.
+- **Slew below 4 V/us at tt and slow_cold.** In the slew bench (`signoff sim signoff/modulator.toml slew`, schematic) a 0.25 V full-scale step of the first integrator takes 20 % to 80 % at 3.92 and 3.86 V/us (positive and negative output) at tt and 3.48 V/us at slow_cold, against 4 V/us, and at 4.5 V/us at fast_hot. When p2 closes, the bottom-plate step couples through Cs into the virtual grounds (one is pulled to -0.24 V at tt) and through Ci to the outputs, which first jump 0.10 to 0.16 V the wrong way. Each side must then travel that far again, while the first stage gives only its 8 uA into Cc. The integrator still settles to 0.05 mV at 440 ns. The rows are not eased and stay open until the op-amp or the switch timing is reworked.
+- **Slew read short through a phase-edge glitch.** The first slew measurement took the first passage through the 20 % level, which at tt was a 1 ns glitch at the p2 edge, and gave 3.41 V/us. The step is now timed from the last passage through 20 %.
 - **Shorted nulling resistor is no planted fault.** With Rz shorted the right-half-plane zero sits near 100 MHz and the phase margin only falls from 81 to 65 degrees, which still meets the row. The planted op-amp fault is a Miller unit drawn at 8.5 um instead of 14.5 um (54 and 51 degrees at tt and fast_hot).
 
 ## Switches, comparator and phases
@@ -15,6 +17,9 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Bootswitch stuck on for a whole phase at slow_cold.** With 1.15 V in, equal reset and sampling devices left the bottom plate at 0.47 V and the gate at 1.78 V, so the switch overlapped the vrefn switch. The reset device is now eight times stronger.
 - **vrefn switch too slow at slow_cold.** At w = 2 um the integrator's nfet_01v8_lvt vrefn switch took 26 ns to settle from 1.15 V, against the 20 ns project row. It is now 4 um, as in the switch bench, for 12 ns.
 - **Comparator hysteresis above 1 mV.** The SR latch's gates loaded the two StrongARM outputs differently depending on the stored state. Identical two-inverter buffers now sit on both sides, and the power-up skew is only in the latch's feedback pfets.
+- **Comparator strobed into the CMFB refresh kick.** The comparator decided on p1, the edge that connects the second integrator's refresh caps to its outputs. The kick reaches 40 to 67 mV a few ns after p1 rises, and a decision within 0.05 mV of the threshold was still open when it arrived. The comparator is now clocked by strobe, a copy of p1 taken before the delay chain (design review R19).
+- **Bit too early after the strobe.** With the earlier strobe the bit changed 4.7 ns after clk rose at fast_hot, under the 5 ns the decimator needs. Each comparator output now passes two long-channel inverters (L = 1.5 and 0.85 um), and the bit changes 6.8 to 15.9 ns after clk over the corners.
+- **DAC lines overlap on a swap inside p2d.** A first dac_driver bench swapped q and qb in the middle of p2d, and d1 and d0 crossed at 0.72 V at tt. The NOR pair breaks before it makes by one gate delay only, which the 1 ns output edges swallow. The SR latch holds the bit from the decision to the next clock edge, so the case cannot occur in the modulator and was dropped from the bench.
 - **Too little non-overlap at fast_hot.** The first phase generator gave 1.1 ns of non-overlap and 1.0 ns of p1d delay at fast_hot. A longer delay chain (L = 0.85 um) and extra delay in the NOR feedback path give 3.6 ns and 2.3 ns.
 
 ## Benches
@@ -25,6 +30,9 @@ Each entry is a failure met while the design was built, with its cause and its f
 
 - **Comparator flipped by the solver at fast_hot.** In one cycle of the 0.2 V run the regenerated latch jumped to its other state in a single 0.4 ns step at the falling clock edge, while p1 was still high, and the bit changed in the middle of its cycle, which the density measurement refused. Near a small input the latch's decision also came out wrong with steps of 0.5 ns or more at the default reltol of 1e-3. Breakpoints every 0.5 ns after each rising edge did not cure it. The whole-modulator decks now run at reltol 1e-4. At tt that gave the same density (0.69922) and power as the default, and each whole-modulator run takes 17 to 19 minutes in CI.
 - **Settling deck too slow at reltol 1e-5 and trtol 1.** The deck took 18 CPU minutes at tt. It now runs at reltol 1e-4 and vntol 1e-7 with the default trtol, and the measured window still has its 0.5 ns step clamp. Halving reltol moves the figure by 0.0001 mV, against the 0.05 mV allowed.
+- **Comparator decisions at random near the threshold.** At reltol 1e-4 the comparator bench's decisions were not monotonic within about 0.1 mV of the threshold, so one sample read -0.13 mV of hysteresis. The fine pass of the ramp now runs at reltol 1e-5, and 1e-6 gave the same flip points.
+- **Options lost on reset.** The comparator bench's second pass decided at random over a 3 mV band, because `reset` after `alterparam` drops options set in .control and the pass ran at the default reltol. The deck sets reltol with `.options` and sets it again after each reset.
+- **Phases bench input smaller than the offset.** The first phases bench gave the comparator plus and minus 20 mV, and in 4 of 30 mismatch runs the bit stopped changing. It now gets 100 mV, 14 sigma of the offset.
 - **Stretched phase spoiled by the decision source.** The bench's q kept toggling after the clock was stretched, so d1 and d0 swapped in the middle of the measured phase and the outputs moved by 0.5 V. The q source now stops after cycle 149.
 
 ## Measurement code
