@@ -4,9 +4,9 @@ This IP is a fully differential, second-order, one-bit switched-capacitor delta-
 
 ```
  inp,inn --1k--[int1: Cs1 1p, Ci1 2p, amp]--v1--[int2: Cs2 .25p, Ci2 .5p, amp]--v2--[comparator]--bit--> (decimator)
-                  ^ p1 p1d p2 d1 d0               ^ p1 p1d p2 d1 d0                  ^ p1        |
+                  ^ p1 p1d p2 d1 d0               ^ p1 p1d p2 d1 d0                  ^ strobe    |
  vrefp,vrefn -----+-------------------------------+                                  |  [dac_driver] <- bit, qb, p2d
- clk --> [phases] -> p1 p1d p2 p2d and complements ----------------------------------+
+ clk --> [phases] -> p1 p1d p2 p2d, complements, strobe -----------------------------+
  ibias --> [bias] -> vbp, vrep (V1), vren (V2), vbd, icm1, icm2 -> both amps
  amp = opamp (PMOS pair, class-AB stages, Cc + Rz, battery Ca/Cb and nfet switches) + cmfb
 ```
@@ -22,13 +22,15 @@ The loop is the Boser-Wooley form with two delaying integrators and all four coe
 | bias | cells/bias.sp | ibias vbp vrep vren vbd icm1 icm2 vdd vss |
 | bootswitch | cells/bootswitch.sp | a b on vdd vss |
 | comparator | cells/comparator.sp | inp inn clk q qb vdd vss |
-| phases | cells/phases.sp | clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss |
+| phases | cells/phases.sp | clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss |
 | dac_driver | cells/dac_driver.sp | q qb p2d d1 d1b d0 d0b vdd vss |
 | amp (level) | cells/amp.sp | inp inn outp outn vbp vrep vren vbd icm vrefp vrefn p1 p1b p2 p2b vdd vss |
 | int_network, integrator (level) | cells/integrator.sp | integrator: inp inn outp outn vrefp vrefn p1 p1b p1d p2 p2b d1 d0 vbp vrep vren vbd icm vdd vss |
 | modulator (level) | cells/modulator.sp | inp inn vrefp vrefn ibias clk bit vdd vss |
 
 The ibias pin takes 10 uA into a diode-connected nfet. The bit is high when the input is positive (inp above inn).
+
+The comparator is clocked by strobe, a copy of p1 taken ahead of p1's delay chain and gate, so it rises 2.4 to 4.7 ns before p1. The comparator has then decided before p1 connects the second integrator's CMFB refresh caps to its outputs. Its outputs pass through two long-channel inverters, which keep the bit changing at least 5 ns after clk rises.
 
 ## Results
 
@@ -54,6 +56,18 @@ Every figure below is from the schematic (no layout is drawn yet), simulated in 
 | lower of d1 and d0 at any instant (zero_input, project row) | at most 0.3 V | 0.003 | | |
 | bootswitch and vrefn switch settling to 0.5 mV (switch, project row) | at most 20 ns | 13.5 | 16.8 | 11.3 |
 | worst voltage across two terminals of a bootswitch device (switch, project row) | at most 1.8 V | 1.53 | 1.44 | 1.61 |
+| comparator offset, mean of the flip points of a slow ramp up and down (comparator, recorded) | none | 0.000 | 0.000 | 0.000 |
+| comparator hysteresis, resolution 0.047 mV (comparator, project row) | -1 to 1 mV | -0.047 | -0.047 | -0.047 |
+| non-overlap of p1 and p2, 10 % to 10 % of VDD (phases, project row) | at least 3 ns | 7.31 | 10.98 | 5.46 |
+| p1d after p1 falls (phases, project row) | 2 to 5 ns | 3.06 | 4.55 | 2.31 |
+| p2d after p2 falls (phases, project row) | 2 to 5 ns | 2.97 | 4.44 | 2.24 |
+| integration window, p2d rising to p2 falling (phases, project row) | at least 440 ns | 480.7 | 476.9 | 482.7 |
+| bit change after clk rises, 100 mV decisions (phases, project row) | 5 to 40 ns | 8.99 to 10.30 | 13.48 to 15.74 | 6.73 to 7.57 |
+| lower of d1 and d0, with q = qb and slow resolutions (dac_driver, project row) | at most 0.3 V | 0.000004 | 0.000015 | 0.000048 |
+| selected DAC line in the middle of p2d (dac_driver, project row) | at least 1.3 V | 1.50 | 1.40 | 1.60 |
+| slew of int1's outputs, 20 % to 80 % of a 0.25 V step, positive / negative (slew, project rows) | at least 4 V/us | 3.92 / 3.86 | 3.48 / 3.48 | 4.54 / 4.47 |
+| lowest output with the step within 0.35 % of mid-scale, positive / negative (slew, project rows) | at most 0.35 V | 0.089 / 0.087 | 0.251 / 0.158 | 0.053 / 0.096 |
+| highest output with the step within 0.35 % of mid-scale, positive / negative (slew, project rows) | at least 1.15 V | 1.382 / 1.405 | 1.272 / 1.199 | 1.439 / 1.425 |
 
 The noise estimate at 70 C splits as follows (uVrms, noise bench at tt): kT/C of int1 12.2, op-amp flicker 18.8, op-amp white folded over fu 11.3, int2 1.6. Flicker of the small NMOS loads dominates, and it is the first thing to enlarge when noise margin is needed. The .noise density already contains the 100 Ohm reference resistors and the bias cell, because they are in the analysed circuit. The second integrator's density is taken as the first's, since it is the same op-amp cell, and its fu is scaled by its feedback factor.
 
@@ -62,6 +76,32 @@ In the loop bench the .op after the start-up transient agrees with the transient
 The settling figure moved from 0.0539 to 0.0540 mV when reltol was halved from 1e-4 to 5e-5 (`signoff sim` at tt, schematic). The whole-modulator decks run at reltol 1e-4, because at the default reltol the comparator's latch flipped within one time step in one cycle at fast_hot. At tt the default reltol gave the same density, 0.69922, and power (`signoff sim` at tt, schematic).
 
 The model rows (model SNDR, its stretch, the agreement with the transistors), the decimator rows and the flow rows are not built yet and stand in `signoff/pending`.
+
+After the comparator was moved to the strobe, one run of the whole modulator (`signoff sim signoff/modulator.toml modulator --corner tt`, schematic) gave a density of 0.6992 and 210.9 uW, as before.
+
+The slew rows are missed at tt and slow_cold. When p2 closes, the bottom-plate step couples through Cs and Ci, so each output first jumps 0.10 to 0.16 V the wrong way, and the falling side then needs about 38 ns from 20 % to 80 % at tt. Each step is timed from the last passage through its 20 % level, so the glitch at the phase edge is left out. The output range is read from a staircase of 50 mV steps a side. Its edge is where a step differs by 0.35 % from the step at the common mode, which is 1/(A beta) for the 54 dB of the gain row at beta = 0.57.
+
+The comparator's offset and hysteresis come from a ramp at 0.75 V, first at 1 mV a cycle and then at about 0.047 mV a cycle over a few mV around both flips. The hysteresis of the nominal comparator is below that resolution. The phases bench loads every phase with the modulator's wire loads and the gates of both integrators' switches.
+
+### Block mismatch
+
+Each row below holds over 10 fixed seeds at every corner (`signoff sim signoff/modulator.toml BENCH --samples 10`, schematic). The figures are mean / sigma over the 10 seeds. The kit's MIM has no local mismatch (its mim parameter is a global process one), so these runs move every capacitor together, and capacitor mismatch cannot come from them.
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| comparator offset, mV (comparator) | none | -2.04 / 7.33 | -1.83 / 7.05 | -2.09 / 8.02 |
+| comparator hysteresis, mV (comparator) | -1 to 1 | -0.003 / 0.018 | -0.003 / 0.010 | 0.0001 / 0.00001 |
+| non-overlap, ns (phases) | at least 3 | 7.31 / 0.05 | 10.99 / 0.10 | 5.47 / 0.03 |
+| p1d after p1, longest, ns (phases) | 2 to 5 | 3.05 / 0.04 | 4.52 / 0.07 | 2.32 / 0.03 |
+| p2d after p2, longest, ns (phases) | 2 to 5 | 2.98 / 0.03 | 4.42 / 0.05 | 2.24 / 0.02 |
+| integration window, ns (phases) | at least 440 | 480.6 / 0.14 | 476.8 / 0.22 | 482.6 / 0.11 |
+| earliest bit change, ns (phases) | at least 5 | 8.92 / 0.07 | 13.39 / 0.12 | 6.68 / 0.05 |
+| latest bit change, ns (phases) | at most 40 | 10.23 / 0.10 | 15.63 / 0.15 | 7.52 / 0.07 |
+| switch settling, ns (switch) | at most 20 | 13.39 / 0.14 | 16.74 / 0.20 | 11.16 / 0.07 |
+| worst bootswitch device voltage, V (switch) | at most 1.8 | 1.531 / 0.007 | 1.437 / 0.007 | 1.607 / 0.001 |
+| lower of d1 and d0, mV (dac_driver) | at most 300 | 0.012 / 0.014 | 0.014 / 0.004 | 0.14 / 0.28 |
+
+The worst cases over all 30 runs: offset -18.2 to 8.2 mV, hysteresis -0.031 to 0.031 mV, non-overlap 5.42 ns, p1d and p2d delays 2.21 to 4.62 ns, window 476.4 ns, bit change 6.58 to 15.83 ns, switch settling 17.03 ns, device voltage 1.608 V, DAC overlap 0.92 mV.
 
 ### CPU time
 
@@ -79,6 +119,8 @@ Wall seconds of each bench in the CI run on a clean clone, with up to eight runs
 | tone | 1 | 1044 | 1044 |
 | zero_input | 1 | 1045 | 1045 |
 | planted fault (loop at three corners) | 3 | | 56 |
+
+The benches added since were timed alone with `signoff sim`, one thread, on the shared machine: comparator 22 s a run, phases 11 s, switch 12 s, dac_driver 3 s and slew 130 s. With 33 runs each for the first four (30 of them under mismatch) and three for slew, they add about 32 CPU minutes to CI. The kick bench (90 s a run) has no rows and is run by hand.
 
 ## Set-up
 
