@@ -1,7 +1,7 @@
 CONFIG := signoff/modulator.toml
 PYTHON ?= python3
 
-.PHONY: test modulator signoff budget
+.PHONY: test modulator signoff budget crossings
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -17,3 +17,8 @@ signoff:
 	signoff run $(CONFIG)
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
+
+# Block benches and one density run at the corners where the ranges cross, outside CI
+CROSSINGS := fast_hot_low,slow_cold_rc_low,fast_hot_rc_high
+crossings:
+	signoff sim crossings/modulator.toml loop switch startup modulator --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
