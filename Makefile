@@ -1,7 +1,9 @@
 CONFIG := signoff/modulator.toml
 PYTHON ?= python3
+# the Python that has the klayout module
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: test modulator signoff budget
+.PHONY: test modulator signoff budget layout
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -17,3 +19,7 @@ signoff:
 	signoff run $(CONFIG)
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
+
+# Amp and bootswitch GDS in build/layout
+layout:
+	$(LAYOUT_PYTHON) layout/amp.py build/layout

@@ -31,16 +31,4 @@ xcontrolhold control gate bottom bottom sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.
 * ON COMPLEMENT
 xinvp onb on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* WIRE LOADS
-cw_a a vss 3f
-cw_b b vss 3f
-cw_on on vss 2f
-cw_onb onb vss 2f
-cw_top top vss 3f
-cw_bottom bottom vss 19f $ wire, well and 5% of the boost MIM
-cw_gate gate vss 3f
-cw_control control vss 2f
-cw_upmid upmid vss 1f
-cw_vdd vdd vss 5f
 .ends

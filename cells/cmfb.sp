@@ -40,23 +40,4 @@ xrf icm cmc vss sky130_fd_pr__res_high_po w=1.41 l=1.5
 xmd1 cmc cmc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two op-amp load units, 8 uA
 xmd2 cmc cmc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms cmc sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, as its replica in bias
-
-* WIRE LOAD
-* Bottom plates carry about 5 % of their MIM.
-cw_outp outp vss 30f
-cw_outn outn vss 30f
-cw_sense sense vss 10f
-cw_refp_top refp_top vss 5f
-cw_refn_top refn_top vss 5f
-cw_refp_bottom refp_bottom vss 15f
-cw_refn_bottom refn_bottom vss 15f
-cw_cmc cmc vss 10f
-cw_vrefp vrefp vss 10f
-cw_vrefn vrefn vss 10f
-cw_vbd vbd vss 10f
-cw_icm icm vss 10f
-cw_p1 p1 vss 10f
-cw_p1b p1b vss 10f
-cw_p2 p2 vss 10f
-cw_p2b p2b vss 5f
 .ends cmfb

@@ -79,28 +79,4 @@ xrzn xn mn vss sky130_fd_pr__res_high_po w=1.41 l=15
 xccn1 mn outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 xccn2 mn outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 xccn3 mn outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-
-* WIRE LOAD
-* Bottom plates carry about 5 % of their MIM.
-cw_inp inp vss 10f
-cw_inn inn vss 10f
-cw_tail tail vss 15f
-cw_xp xp vss 50f
-cw_xn xn vss 50f
-cw_yp yp vss 5f
-cw_yn yn vss 5f
-cw_cap_ap cap_ap vss 30f
-cw_cap_bp cap_bp vss 5f
-cw_cap_an cap_an vss 30f
-cw_cap_bn cap_bn vss 5f
-cw_mp mp vss 10f
-cw_mn mn vss 10f
-cw_outp outp vss 90f
-cw_outn outn vss 90f
-cw_cmc cmc vss 10f
-cw_vbp vbp vss 10f
-cw_vrep vrep vss 10f
-cw_vren vren vss 10f
-cw_p1 p1 vss 10f
-cw_p2 p2 vss 10f
 .ends opamp
