@@ -183,8 +183,10 @@ def resistor(top_net, bottom_net, w=RZ_W, l=RZ_L):
             item.box("licon", x, y1, x + 190, y2)
     for y1, y2 in ((0, end + 80), (end + l - 80, length)):
         item.box("li", 0, y1, w, y2)
-        cuts(item, "mcon", 80, y1 + 95, w - 80, y2 - 30, 170, 190)
-        item.box("m1", 50, y1 + 30, w - 50, y2 - 30)
+        rows = (y2 - y1 - 170) // 360 + 1
+        y0 = snap(y1 + (y2 - y1 - (rows * 360 - 190)) / 2)
+        cuts(item, "mcon", 80, y0, w - 80, y0 + rows * 360 - 190, 170, 190)
+        item.box("m1", 50, y0 - 65, w - 50, y0 + rows * 360 - 190 + 65)
     xc = snap(w / 2)
     item.box("m1", xc - 160, length - 500, xc + 160, length + 400)
     item.ups.append((top_net, xc, length + 400))
@@ -326,7 +328,7 @@ def row(items, gap=ITEM_GAP):
 
 # BLOCK ASSEMBLY
 
-def assemble(cell, rows, labels, pins_up=()):
+def assemble(cell, rows, labels, pins_up=(), spare=()):
     """Stack rows over channels of met2 trunks and join each net's trunks by a met1 riser.
 
     Source and drain columns rise on met1 to the channel above their row, gate
@@ -369,11 +371,12 @@ def assemble(cell, rows, labels, pins_up=()):
             count.setdefault(net, []).append(c)
     riser_nets = [n for n in sorted(count) if len(count[n]) > 1 or n in pins_up]
     riser_nets.sort(key=lambda n: (n not in pins_up, n))
-    x_left = min(b[1] for b in item.boxes) - 1000
+    x_left = min([0] + [b[1] for b in item.boxes]) - 1000
     riser_x = {n: x_left - k * RISER_P for k, n in enumerate(riser_nets)}
 
     # TRUNKS
     points = {}
+    label_xy = {}
     up_list, down_list = [], []
     for i, r in enumerate(rows):
         for net, x, yy in r.ups:
@@ -391,8 +394,15 @@ def assemble(cell, rows, labels, pins_up=()):
                 xs = xs + [riser_x[net]]
             ty = trunk_y(c, net)
             item.box("m2", min(xs) - 200, ty - TRUNK_W // 2, max(xs) + 200, ty + TRUNK_W // 2)
-            if net in labels:
+            if net in labels and net not in label_xy:
                 item.texts.append(("m2", labels[net], min(xs), ty))
+                label_xy[net] = (min(xs), ty)
+
+    # PINS WITH NO DEVICE, ON A PAD BELOW THE FIRST CHANNEL
+    for k, net in enumerate(spare):
+        x = k * 2000
+        item.box("m2", x, -1500, x + 1000, -500)
+        item.texts.append(("m2", labels[net], x + 500, -1000))
 
     # DROPS
     for net, x, yy, c in up_list:
@@ -427,7 +437,7 @@ def assemble(cell, rows, labels, pins_up=()):
         cell.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, db.Trans(db.Point(x, y))))
     for sub, x, y in item.instances:
         cell.insert(db.CellInstArray(sub.cell_index(), db.Trans(db.Point(x, y))))
-    return pin_xy
+    return pin_xy, label_xy
 
 
 # BOOTSWITCH
@@ -459,8 +469,109 @@ def bootswitch():
         row([mim(10, "top", "bottom"), mim(3, "bottom", "vss")], gap=3000),    # xboost, xslow
     ]
     names = ["a", "b", "on", "vdd", "vss", "top", "bottom", "gate", "control", "onb", "upmid"]
-    pins = assemble(cell, rows, {n: n for n in names}, pins_up=("a", "b", "on", "vdd", "vss"))
-    return cell, pins
+    pins, label_xy = assemble(cell, rows, {n: n for n in names}, pins_up=("a", "b", "on", "vdd", "vss"))
+    return cell, pins, label_xy
+
+
+# AMP
+
+def interleave(units, a, b):
+    """Order of 2 x units fingers that share every other source: A BB AA .. B."""
+    fingers = [a]
+    side = b
+    for _ in range(units - 1):
+        fingers += [side, side]
+        side = a if side == b else b
+    fingers.append(a if fingers.count(a) < units else b)
+    return fingers
+
+
+def shared_source(fingers, drains, source):
+    sd = [drains[fingers[0]]]
+    for i, finger in enumerate(fingers):
+        sd.append(source if i % 2 == 0 else drains[finger])
+    return sd
+
+
+def amp(switch, switch_pins, switch_labels):
+    cell = layout.create_cell("amp")
+    n, p = "n", "p"
+
+    def boot(a, b, on):
+        return macro(switch, switch_pins, {"a": a, "b": b, "on": on, "vdd": "vdd", "vss": "vss"}, 3500)
+
+    # SWITCHES
+    sw = SWITCH_W, SWITCH_L
+    switches = group(n, "vss", [
+        strip(n, *sw, ["vrep", "cap_ap", "xp"], ["p2", "p1"]),                 # xsap1, xsap2
+        strip(n, *sw, ["vren", "cap_bp", "yp"], ["p2", "p1"]),                 # xsbp1, xsbp2
+        strip(n, DUMMY_W, SWITCH_L, ["yp", "yp"], ["p2"]),                     # xdyp
+        strip(n, DUMMY_W, SWITCH_L, ["yn", "yn"], ["p2"]),                     # xdyn
+        strip(n, *sw, ["vren", "cap_bn", "yn"], ["p2", "p1"]),                 # xsbn1, xsbn2
+        strip(n, *sw, ["vrep", "cap_an", "xn"], ["p2", "p1"]),                 # xsan1, xsan2
+        strip(n, *sw, ["vbd", "refp_top", "sense", "refn_top", "vbd"], ["p2", "p1", "p1", "p2"]),
+        strip(n, *sw, ["sense", "sense"], ["p1b"]),                            # xds
+        strip("nlvt", *sw, ["refn_bottom", "vrefn"], ["p2"]),                  # xsrn
+    ])
+
+    # NMOS: LOADS, CMFB DIODE AND STEERING, OUTPUT STAGE, NULLING RESISTORS
+    loads = interleave(LOAD_UNITS, "p", "n")
+    outputs = interleave(OUT_UNITS, "p", "n")
+    nmos = group(n, "vss", [
+        strip(n, LOAD_W, LOAD_L, shared_source(loads, {"p": "xp", "n": "xn"}, "vss"), ["icm"] * len(loads)),
+        strip(n, LOAD_W, LOAD_L, ["icm", "vss", "icm"], ["icm", "icm"]),       # xmd1, xmd2
+        strip(n, STEER_W, STEER_L, ["icm", "vss"], ["sense"]),                 # xms
+        strip(n, OUTN_W, OUTN_L, shared_source(outputs, {"p": "outp", "n": "outn"}, "vss"),
+              [{"p": "yp", "n": "yn"}[f] for f in outputs]),
+    ])
+    resistors = group("res", "vss", [resistor("mp", "xp"), resistor("mn", "xn")], ring_gap=1000)
+
+    # PMOS: PAIR IN ITS OWN WELL, TAIL AND OUTPUT UNITS IN THE VDD WELL
+    def pair_row(a, b):
+        fingers = interleave(PAIR_FINGERS // 2, a, b)
+        dummy = strip(p, PAIR_W, PAIR_L, ["tail", "tail"], ["tail"])
+        main = strip(p, PAIR_W, PAIR_L, shared_source(fingers, {"p": "xp", "n": "xn"}, "tail"),
+                     [{"p": "inp", "n": "inn"}[f] for f in fingers])
+        return group(p, "tail", [dummy, main, strip(p, PAIR_W, PAIR_L, ["tail", "tail"], ["tail"])])
+
+    tail = group(p, "vdd", [strip(p, TAIL_W, TAIL_L, ["tail", "vdd"] * (TAIL_UNITS // 2) + ["tail"],
+                                  ["vbp"] * TAIL_UNITS)])
+    units = []
+    for _ in range(OUT_UNITS):
+        units.append(strip(p, OUTP_W, OUTP_L, ["vddp", "outp"], ["xp"]))
+        units.append(strip(p, OUTP_W, OUTP_L, ["outn", "vddn"], ["xn"]))
+    pmos = group(p, "vdd", units)
+
+    # CAPACITORS
+    miller = [mim(CC_SIDE, *{"p": ("mp", "outp"), "n": ("mn", "outn")}[f])
+              for f in interleave(MILLER_UNITS, "p", "n")]
+    battery = [mim(CB_SIDE, "cap_bp", "cap_ap"), mim(CB_SIDE, "yp", "xp"),
+               mim(CB_SIDE, "yn", "xn"), mim(CB_SIDE, "cap_bn", "cap_an")]
+    sense = [mim(CS_SIDE, "sense", {"p": "senp", "n": "senn"}[f]) for f in interleave(SENSE_UNITS, "p", "n")]
+    sense = [mim(CS_SIDE, "refp_top", "refp_bottom")] + sense + [mim(CS_SIDE, "refn_top", "refn_bottom")]
+
+    rows = [
+        row([boot("vrefp", "refp_bottom", "p2"), boot("senp", "refp_bottom", "p1"),
+             boot("senn", "refn_bottom", "p1"), switches]),
+        row([nmos, resistors]),
+        row([pair_row("p", "n"), tail]),
+        row([pair_row("n", "p"), pmos]),
+        row(miller, gap=3000),
+        row(battery + sense, gap=3000),
+    ]
+    ports = ("inp inn outp outn senp senn vddp vddn vbp vrep vren vbd icm vrefp vrefn "
+             "p1 p1b p2 p2b vdd vss").split()
+    labels = {net: net for net in ports}
+    labels.update({"xp": "xop/xp", "xn": "xop/xn", "yp": "xop/yp", "yn": "xop/yn", "sense": "xcm/sense"})
+    assemble(cell, rows, labels, spare=["p2b"])       # p2b reaches no device of the cmfb
+
+    # boosted node of the vrefp switch, in the first bootswitch placed
+    first = min(cell.each_inst(), key=lambda inst: inst.trans.disp.x).trans.disp
+    for net in ("top", "bottom"):
+        x, y = switch_labels[net]
+        cell.shapes(layout.layer(*TEXT["m2"])).insert(
+            db.Text("xcm/xbrp/" + net, db.Trans(db.Point(x + first.x, y + first.y))))
+    return cell
 
 
 layout = db.Layout()
@@ -470,8 +581,10 @@ layout.dbu = 0.001
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
     os.makedirs(out, exist_ok=True)
-    switch, pins = bootswitch()
+    switch, pins, labels = bootswitch()
     layout.write(os.path.join(out, "bootswitch.gds"))
+    amp(switch, pins, labels)
+    layout.write(os.path.join(out, "amp.gds"))
 
 
 if __name__ == "__main__":
