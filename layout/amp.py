@@ -453,20 +453,17 @@ def bootswitch():
             strip(n, 0.42, 0.7, ["a", "bottom"], ["gate"]),             # xsample
             strip(n, 2, 0.15, ["gate", "bottom"], ["control"]),         # xrelease
             strip(n, 0.42, 2, ["control", "bottom"], ["gate"]),         # xcontrolhold
-        ])]),
+        ]), mim(10, "top", "bottom"), mim(3, "bottom", "vss")]),        # xboost, xslow
         row([group("n", "vss", [
             strip(n, 1, 0.3, ["bottom", "vss"], ["onb"]),               # xreset
             strip(n, 0.42, 0.15, ["control", "bottom"], ["on"]),        # xcontroldown
             strip(n, 0.42, 0.15, ["onb", "vss"], ["on"]),               # xinvn
-        ])]),
-        row([group("p", "vdd", [
+        ]), group("p", "vdd", [
             strip(p, 2, 0.15, ["control", "upmid", "vdd"], ["on", "bottom"]),   # xcontrolup, xcontrolafter
             strip(p, 1, 0.15, ["onb", "vdd"], ["on"]),                  # xinvp
-        ])]),
-        row([group("p", "top", [
+        ]), group("p", "top", [
             strip(p, 1, 0.15, ["vdd", "top", "gate"], ["gate", "control"]),     # xcharge, xboostp
         ])]),
-        row([mim(10, "top", "bottom"), mim(3, "bottom", "vss")], gap=3000),    # xboost, xslow
     ]
     names = ["a", "b", "on", "vdd", "vss", "top", "bottom", "gate", "control", "onb", "upmid"]
     pins, label_xy = assemble(cell, rows, {n: n for n in names}, pins_up=("a", "b", "on", "vdd", "vss"))
@@ -529,10 +526,11 @@ def amp(switch, switch_pins, switch_labels):
     # PMOS: PAIR IN ITS OWN WELL, TAIL AND OUTPUT UNITS IN THE VDD WELL
     def pair_row(a, b):
         fingers = interleave(PAIR_FINGERS // 2, a, b)
-        dummy = strip(p, PAIR_W, PAIR_L, ["tail", "tail"], ["tail"])
-        main = strip(p, PAIR_W, PAIR_L, shared_source(fingers, {"p": "xp", "n": "xn"}, "tail"),
-                     [{"p": "inp", "n": "inn"}[f] for f in fingers])
-        return group(p, "tail", [dummy, main, strip(p, PAIR_W, PAIR_L, ["tail", "tail"], ["tail"])])
+        drains = shared_source(fingers, {"p": "xp", "n": "xn"}, "tail")
+        gates = [{"p": "inp", "n": "inn"}[f] for f in fingers]
+        main = strip(p, PAIR_W, PAIR_L, drains, gates)
+        dummies = [strip(p, PAIR_W, PAIR_L, ["tail", "tail"], ["tail"]) for _ in range(2)]
+        return group(p, "tail", [dummies[0], main, dummies[1]])
 
     tail = group(p, "vdd", [strip(p, TAIL_W, TAIL_L, ["tail", "vdd"] * (TAIL_UNITS // 2) + ["tail"],
                                   ["vbp"] * TAIL_UNITS)])
@@ -552,12 +550,10 @@ def amp(switch, switch_pins, switch_labels):
 
     rows = [
         row([boot("vrefp", "refp_bottom", "p2"), boot("senp", "refp_bottom", "p1"),
-             boot("senn", "refn_bottom", "p1"), switches]),
-        row([nmos, resistors]),
-        row([pair_row("p", "n"), tail]),
-        row([pair_row("n", "p"), pmos]),
-        row(miller, gap=3000),
-        row(battery + sense, gap=3000),
+             boot("senn", "refn_bottom", "p1")]),
+        row([nmos, resistors, switches] + sense),
+        row([pair_row("p", "n"), tail] + battery),
+        row([pair_row("n", "p"), pmos] + miller),
     ]
     ports = ("inp inn outp outn senp senn vddp vddn vbp vrep vren vbd icm vrefp vrefn "
              "p1 p1b p2 p2b vdd vss").split()
