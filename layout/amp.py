@@ -176,8 +176,7 @@ def resistor(top_net, bottom_net, w=RZ_W, l=RZ_L):
     item.box("rpm", -200, -200, w + 200, length + 200)
     item.box("psdm", -110, -110, w + 110, length + 110)
     item.box("npc", -95, -95, w + 95, length + 95)
-    n_slot = max(1, (w - 2 * 255 + 330) // 520 + 1) if w > 700 else 1
-    slots = [255 + k * 710 for k in range(n_slot)] if w > 700 else [snap(w / 2) - 95]
+    slots = list(range(255, w - 445 + 1, 710)) or [snap(w / 2) - 95]
     for y1, y2 in ((80, end), (end + l, length - 80)):
         for x in slots:
             item.box("licon", x, y1, x + 190, y2)
@@ -252,12 +251,11 @@ def ring(item, inner, implant, net, extra_top):
     return outer
 
 
-def group(kind, body, parts, ring_gap=RING_GAP):
-    """Devices side by side in one well with their guard ring.
+def group(kind, body, parts, ring_gap=RING_GAP, well="vdd"):
+    """Devices side by side inside a guard ring tied to body.
 
-    kind: "n" substrate nfets, "p" pfets in an n-well, "iso" nfets in a
-    p-well isolated by deep n-well (body tied to the ring, the n-well ring to
-    iso_well), "res" poly resistors over the substrate.
+    kind is "n" (substrate), "p" (n-well), "res" (poly over the substrate) or
+    "iso" (p-well in deep n-well, whose n-well ring is tied to well).
     """
     item = Item()
     x = 0
@@ -287,10 +285,11 @@ def group(kind, body, parts, ring_gap=RING_GAP):
             item.box("nwell", *b)
         item.box("dnwell", hole[0] - 1200, hole[1] - 1200, hole[2] + 1200, hole[3] + 1200)
         tap_inner = (hole[0] - 600, hole[1] - 600, hole[2] + 600, hole[3] + 600)
-        ring(item, tap_inner, "nsdm", iso_well, 0)
+        ring(item, tap_inner, "nsdm", well, 0)
         top = nouter[3] + 300
         extent = nouter
-    # every column of the group ends at the same height
+
+    # COLUMNS END AT THE GROUP TOP
     ups = []
     for net, ux, uy in item.ups:
         if uy < top:
@@ -299,9 +298,6 @@ def group(kind, body, parts, ring_gap=RING_GAP):
     item.ups = ups
     item.extent = (extent[0], extent[1], extent[2], top)
     return item
-
-
-iso_well = "vdd"
 
 
 def macro(cell, pins, nets, halo):
@@ -443,10 +439,8 @@ def assemble(cell, rows, labels, pins_up=(), spare=()):
 # BOOTSWITCH
 
 def bootswitch():
-    global iso_well
     cell = layout.create_cell("bootswitch")
     n, p = "n", "p"
-    iso_well = "vdd"
     rows = [
         row([group("iso", "bottom", [
             strip(n, 2, 0.15, ["a", "b"], ["gate"]),                    # xmain

@@ -32,7 +32,7 @@ The ibias pin takes 10 uA into a diode-connected nfet. The bit is high when the 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice by `signoff run signoff/modulator.toml`, the CI run, unless the row says otherwise. The noise figure is an estimate from .noise plus sampled kT/C, as the specification asks.
+Every figure below is from the schematic, simulated in ngspice by `signoff run signoff/modulator.toml`, the CI run, unless the row says otherwise. The noise figure is an estimate from .noise plus sampled kT/C, as the specification asks.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -80,6 +80,30 @@ Wall seconds of each bench in the CI run on a clean clone, with up to eight runs
 | zero_input | 1 | 1045 | 1045 |
 | planted fault (loop at three corners) | 3 | | 56 |
 
+## Layout
+
+The amp (one op-amp with its battery and its CMFB) is drawn by layout/amp.py, a klayout.db script, and `make layout` writes build/layout/amp.gds and build/layout/bootswitch.gds. The script draws every device itself from the kit's layers and rules. Devices sit in rows inside their guard rings, and every net runs as a horizontal met2 trunk in the channel between two rows. Source and drain stripes rise to the channel above on met1, gates and capacitor plates drop to the channel below on met3 or met4, and a met1 riser at the left joins the trunks of a net that reaches several channels.
+
+- The input pair sits in its own n-well tied to tail, in two rows of ABBA and BAAB with a shorted dummy at each end.
+- The three output NMOS units of both sides share their sources in one diffusion in the order A B B A A B. The PMOS units alternate between the sides.
+- The Miller units are placed in the order A B B A A B, the battery caps mirrored about the centre, and the sense caps in A B B A between the two refresh caps.
+- The bootswitch's nfets with their body on bottom sit in a p-well isolated by deep n-well, whose n-well ring is tied to vdd. Its two pfets with their body on top have their own n-well. The amp places the bootswitch cell three times.
+
+`signoff run signoff/amp.toml --only drc,lvs` finds no DRC error in KLayout's kit deck or in Magic's full rules, and netgen matches both cells. It gives an area of 30126 um2 for the amp and 1708.4 um2 for the bootswitch. The planted fault tests/faults/pair_finger.patch wires one pair finger to the other input, and LVS catches it. Magic extracts the nulling resistors as sky130_fd_pr__res_high_po_1p41, the kit's wrapper of res_high_po at w = 1.41 um.
+
+Benches probe the amp's inner nets by their schematic names, and the top cell carries a label on each of them. The extracted netlist names them with underscores.
+
+| label in the top cell | net in build/extracted/amp.spice |
+|---|---|
+| xop/xp, xop/xn | xop_xp, xop_xn |
+| xop/yp, xop/yn | xop_yp, xop_yn |
+| xcm/sense | xcm_sense |
+| xcm/xbrp/top, xcm/xbrp/bottom | xcm_xbrp_top, xcm_xbrp_bottom |
+
+The port p2b reaches no device of the cmfb, so it is labelled on a met2 pad of its own. `klayout -zz -r layout/plot.py` draws doc/amp_layout.png from the GDS.
+
+![amp layout](doc/amp_layout.png)
+
 ## Set-up
 
 The project needs ngspice, Python 3 with numpy and pytest, and the sign-off command `signoff`, which is installed on this machine. `signoff` runs the benches at the corners of the specification and judges every figure. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -98,6 +122,7 @@ make test           # the measurement and budget tests (pytest)
 | path | contents |
 |---|---|
 | cells/ | the transistor-level cells and the levels above them |
+| layout/ | the klayout.db script of the amp and bootswitch, and the layout plot |
 | benches/ | ngspice decks and their post scripts |
 | measure/ | density, tone and noise measurements used by the benches |
 | model/ | the error budget |

@@ -32,3 +32,10 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Budget printed no flicker.** A factor of 1e-12 was applied twice. It showed on the first run.
 - **A negative density passed the noise code.** Squaring hid the sign. The sign is checked before squaring.
 - **Half-period clock error invisible.** A bit read only at mid-cycle holds across the edge, so a falling edge taken for a rising one went unseen. Each bit is now also read at a quarter and three quarters of its cycle and must not change.
+
+## Layout
+
+- **Source stripe too close to the gate contact.** The mcons of a source or drain stripe were centred on its li, which starts 0.08 um below the first licon, so the met1 stripe of a 2 um device reached 0.045 um below the diffusion and came within 0.13 um of the gate contact's met1 (met1.2). The mcons now stay within the span of the licons.
+- **Small met3 landing pads.** Where a MIM's met4 strap meets its trunk, the met3 pad between via3 and via2 was 0.4 um square, under the 0.24 um2 minimum area (met3.6). It is now 0.5 um square.
+- **Resistor contact enclosure.** The mcon array at each end of a res_high_po was centred in a box that left 0.03 um of met1 at its ends on both adjacent edges (m1.5). The rows are now placed from the middle of the contact with 0.065 um of met1 beyond them, as the kit draws it.
+- **Port with no device.** The cmfb's p2b pin reaches no device, so the amp had no shape to carry its label and the match refused the layout. p2b is now labelled on a met2 pad of its own.
