@@ -1,9 +1,9 @@
 CONFIG := signoff/modulator.toml
 PYTHON ?= python3
 # the Python that has the klayout module
-LAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: test modulator signoff budget layout
+.PHONY: test modulator signoff budget layout plot amp-signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -23,3 +23,10 @@ signoff:
 # Amp and bootswitch GDS in build/layout
 layout:
 	$(LAYOUT_PYTHON) layout/amp.py build/layout
+
+plot: layout
+	klayout -zz -r layout/plot.py
+
+# DRC, LVS, the planted layout fault and the amp's row
+amp-signoff: layout
+	signoff run signoff/amp.toml
