@@ -555,12 +555,14 @@ def amp(switch, switch_pins, switch_labels):
     labels.update({"xp": "xop/xp", "xn": "xop/xn", "yp": "xop/yp", "yn": "xop/yn", "sense": "xcm/sense"})
     assemble(cell, rows, labels, spare=["p2b"])       # p2b reaches no device of the cmfb
 
-    # boosted node of the vrefp switch, in the first bootswitch placed
-    first = min(cell.each_inst(), key=lambda inst: inst.trans.disp.x).trans.disp
-    for net in ("top", "bottom"):
-        x, y = switch_labels[net]
-        cell.shapes(layout.layer(*TEXT["m2"])).insert(
-            db.Text("xcm/xbrp/" + net, db.Trans(db.Point(x + first.x, y + first.y))))
+    # BOOSTED NODES, LEFT TO RIGHT AS PLACED
+    placed = sorted(cell.each_inst(), key=lambda inst: inst.trans.disp.x)
+    for name, inst in zip(("xbrp", "xbop", "xbon"), placed):
+        origin = inst.trans.disp
+        for net in ("top", "bottom"):
+            x, y = switch_labels[net]
+            cell.shapes(layout.layer(*TEXT["m2"])).insert(
+                db.Text(f"xcm/{name}/{net}", db.Trans(db.Point(x + origin.x, y + origin.y))))
     return cell
 
 

@@ -91,6 +91,16 @@ The amp (one op-amp with its battery and its CMFB) is drawn by layout/amp.py, a 
 
 `signoff run signoff/amp.toml --only drc,lvs` finds no DRC error in KLayout's kit deck or in Magic's full rules, and netgen matches both cells. It gives an area of 30126 um2 for the amp and 1708.4 um2 for the bootswitch. The planted fault tests/faults/pair_finger.patch wires one pair finger to the other input, and LVS catches it. Magic extracts the nulling resistors as sky130_fd_pr__res_high_po_1p41, the kit's wrapper of res_high_po at w = 1.41 um.
 
+The loop bench (benches/int1_p2.sp) runs on the extracted amp in `signoff sim signoff/amp.toml loop --corner CORNER`, and the last column below adds `--schematic`. The bias cell and the integrator's network are still simulated from their schematics.
+
+| figure (loop bench) | tt | slow_cold | fast_hot | tt, schematic |
+|---|---|---|---|---|
+| DC gain, dB | 81.51 | 80.25 | 79.58 | 81.54 |
+| loop unity-gain frequency, MHz | 8.63 | 8.39 | 8.78 | 9.50 |
+| differential phase margin, deg | 91.9 | 81.6 | 74.8 | 82.2 |
+| common-mode phase margin, deg | 87.3 | 83.2 | 79.0 | 82.3 |
+| output-stage Iq, positive side, uA (.op) | 14.00 | 13.36 | 14.55 | 14.01 |
+
 Benches probe the amp's inner nets by their schematic names, and the top cell carries a label on each of them. The extracted netlist names them with underscores.
 
 | label in the top cell | net in build/extracted/amp.spice |
