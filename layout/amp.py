@@ -36,6 +36,9 @@ L = {
 }
 TEXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
+layout = db.Layout()
+layout.dbu = 0.001
+
 # RULES AND PITCHES (nm)
 SD = 480                 # source/drain stripe between gates
 TRUNK_W, TRUNK_P = 400, 800
@@ -500,7 +503,7 @@ def amp(switch, switch_pins, switch_labels):
         strip(n, DUMMY_W, SWITCH_L, ["yn", "yn"], ["p2"]),                     # xdyn
         strip(n, *sw, ["vren", "cap_bn", "yn"], ["p2", "p1"]),                 # xsbn1, xsbn2
         strip(n, *sw, ["vrep", "cap_an", "xn"], ["p2", "p1"]),                 # xsan1, xsan2
-        strip(n, *sw, ["vbd", "refp_top", "sense", "refn_top", "vbd"], ["p2", "p1", "p1", "p2"]),
+        strip(n, *sw, ["vbd", "refp_top", "sense", "refn_top", "vbd"], ["p2", "p1", "p1", "p2"]),  # xsbp, xssp, xssn, xsbn
         strip(n, *sw, ["sense", "sense"], ["p1b"]),                            # xds
         strip("nlvt", *sw, ["refn_bottom", "vrefn"], ["p2"]),                  # xsrn
     ])
@@ -564,10 +567,6 @@ def amp(switch, switch_pins, switch_labels):
             cell.shapes(layout.layer(*TEXT["m2"])).insert(
                 db.Text(f"xcm/{name}/{net}", db.Trans(db.Point(x + origin.x, y + origin.y))))
     return cell
-
-
-layout = db.Layout()
-layout.dbu = 0.001
 
 
 def main():
