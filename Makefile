@@ -1,7 +1,9 @@
 CONFIG := signoff/modulator.toml
 PYTHON ?= python3
+# the Python that has the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: test modulator signoff budget crossings
+.PHONY: test modulator signoff budget layout plot amp-signoff crossings
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -22,3 +24,14 @@ signoff:
 CROSSINGS := fast_hot_low,slow_cold_rc_low,fast_hot_rc_high
 crossings:
 	signoff sim crossings/modulator.toml loop switch startup modulator --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
+
+# Amp and bootswitch GDS in build/layout
+layout:
+	$(LAYOUT_PYTHON) layout/amp.py build/layout
+
+plot: layout
+	klayout -zz -r layout/plot.py
+
+# DRC, LVS, the planted layout fault and the amp's row
+amp-signoff: layout
+	signoff run signoff/amp.toml
