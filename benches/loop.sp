@@ -4,6 +4,7 @@
 * and lists in boosted_load the bootswitches of that load, each with its own tie (voff_NAME).
 .include cells/integrator.sp
 .include cells/amp.sp
+.include cells/bias.sp
 .include benches/board.sp
 
 * PHASES

@@ -1,4 +1,4 @@
-modulator, 0.2 V differential DC input, 160 start-up and 256 counted cycles
+modulator, 0.2 V differential DC input, 64 start-up and 256 counted cycles
 .include benches/board.sp
 .include benches/clock.sp
 .include cells/integrator.sp
@@ -21,16 +21,16 @@ set num_threads=1
 option reltol=1e-4
 set wr_singlescale
 save v(bit) v(vdd) v(vrefp_board) v(vrefn_board) v(prm_ibias) i(vsup) i(vrefp_src) i(vrefn_src)
-tran 10n 416.3u
+tran 10n 322.55u
 
 * POWER OVER THE COUNTED CYCLES
-meas tran isup avg i(vsup) from=166.25u to=416.25u
-meas tran irefp avg i(vrefp_src) from=166.25u to=416.25u
-meas tran irefn avg i(vrefn_src) from=166.25u to=416.25u
-meas tran vsupply find v(vdd) at=416u
-meas tran vpos find v(vrefp_board) at=416u
-meas tran vneg find v(vrefn_board) at=416u
-meas tran ibench find v(prm_ibias) at=416u
+meas tran isup avg i(vsup) from=72.5u to=322.5u
+meas tran irefp avg i(vrefp_src) from=72.5u to=322.5u
+meas tran irefn avg i(vrefn_src) from=72.5u to=322.5u
+meas tran vsupply find v(vdd) at=322.25u
+meas tran vpos find v(vrefp_board) at=322.25u
+meas tran vneg find v(vrefn_board) at=322.25u
+meas tran ibench find v(prm_ibias) at=322.25u
 let power = vsupply*(-isup) + vpos*abs(irefp) + vneg*abs(irefn) + vsupply*ibench
 let power_uw = power*1e6
 echo "power_uw = $&power_uw"
