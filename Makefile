@@ -15,7 +15,9 @@ modulator:
 budget:
 	$(PYTHON) -m model.budget
 
-signoff:
+# The drawn amp first, then the whole modulator with the extracted amp in every bench
+signoff: layout
+	signoff run signoff/amp.toml
 	signoff run $(CONFIG)
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
