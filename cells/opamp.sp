@@ -23,11 +23,12 @@ xmin3 xn inn tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58
 xmin4 xn inn tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * NMOS LOADS, 2 UNITS A SIDE
-* Same unit as the cmfb diode, moderate inversion, vdsat under 0.1 V for x = 0.26 V
-xmlp1 xp cmc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlp2 xp cmc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmln1 xn cmc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmln2 xn cmc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Same unit as the cmfb diode. L = 6 um sets their flicker and brings their gm down to 0.6 of
+* the pair's, and vdsat is 0.15 V against x = 0.27 V at slow_cold.
+xmlp1 xp cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmlp2 xp cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln1 xn cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln2 xn cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * OUTPUT STAGE, 3 UNITS A DEVICE, REPLICA IN BIAS IS ONE UNIT AT 5 UA
 * The PMOS sources have their own pins so that a bench reads Iq through a 0 V source.
@@ -70,16 +71,16 @@ xsbn2 cap_bn p1 yn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 xdyp yp p2 yp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdyn yn p2 yn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* MILLER COMPENSATION, 3 UNITS OF 0.44 PF AND RZ
-* 1.3 pF puts GBW near 15 MHz at every corner and still slews 5 V/us from 8 uA
+* MILLER COMPENSATION, 3 UNITS OF 0.62 PF AND RZ
+* 1.87 pF holds fu to 6.2 to 6.7 MHz, which bounds the folded white noise, and slews 4.3 V/us from 8 uA
 xrzp xp mp vss sky130_fd_pr__res_high_po w=1.41 l=15
-xccp1 mp outp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-xccp2 mp outp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-xccp3 mp outp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xccp1 mp outp sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xccp2 mp outp sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xccp3 mp outp sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 xrzn xn mn vss sky130_fd_pr__res_high_po w=1.41 l=15
-xccn1 mn outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-xccn2 mn outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-xccn3 mn outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xccn1 mn outn sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xccn2 mn outn sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xccn3 mn outn sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 
 * WIRE LOAD
 * Bottom plates carry about 5 % of their MIM.
