@@ -1,9 +1,14 @@
 import math
+from dataclasses import dataclass, replace
 
 import numpy as np
 
+from model import kit
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
+EPSILON0 = 8.8541878128e-12
+SILICON_PERMITTIVITY = 11.7 * EPSILON0
 
 # CONDITIONS
 TEMP_C = 70.0
@@ -13,40 +18,62 @@ BAND = (20.0, 4000.0)
 FULL_SCALE = 0.5                # differential peak, V
 SIGNAL_DBFS = -6.0
 THERMAL_LIMIT_UV = 30.0
+NOISE_TARGET_UV = 24.0          # 20 % under the limit
+NOISE_AIM_UV = 20.0             # room for the 78 dB stretch
 SNDR_LIMIT_DB = 72.0
+
+# CORNERS OF THE NOISE ROW, PROCESS AND MIM
+CORNERS = {"tt": ("tt", "nom"), "slow_cold": ("ss", "high"), "fast_hot": ("ff", "low")}
 
 # ALLOWANCES, uVrms
 KTC1_ALLOWANCE = 12.5
-WHITE1_ALLOWANCE = 4.5
-FLICKER_PAIR_ALLOWANCE = 5.0
-FLICKER_LOAD_ALLOWANCE = 4.9
-REF_BIAS_ALLOWANCE = 4.5
+WHITE1_ALLOWANCE = 8.45         # at fast_hot, where fu is highest
+FLICKER_PAIR_ALLOWANCE = 5.2
+FLICKER_LOAD_ALLOWANCE = 8.1
 
 # LOOP
 A1 = 0.5                        # Cs1/Ci1
 A2 = 0.5                        # Cs2/Ci2
 CS2_OVER_CS1 = 0.25
-CP = 0.5e-12                    # virtual ground parasitic
+CP = 0.5e-12                    # virtual ground parasitic, pair gates included
+CP_PROBE = 0.04e-12             # wiring and switch junctions on the network side of the loop probe
+PAIR_GATE_FRACTION = 0.46       # cgg of a pair finger over W L Cox, from the noise deck's .op
 CAP_STEP = 0.25e-12
-CC_STEP = 0.5e-12
+FU_FLOOR = 6.0e6                # 20 % over the 5 MHz row
+INT2_FU_RATIO = 0.4 / 0.57      # int2's beta over int1's, as the noise deck scales fu
 
-# DEVICES
-COX = 8.2e-3                    # F/m^2
-SLOPE = 1.3                     # weak-inversion slope factor n
-GAMMA_LOAD = 2.0 / 3.0
-NOIA_PFET = 1.5e42               # kit models, tt
-NOIA_NFET = 2.5e42
-EF_PFET = 1.0
-EF_NFET = 0.84                  # steeper in band than the pfet
-LOAD_LENGTH = 2.0               # um, kept short for the CM loop's pole
-ISPEC_NFET = 0.5e-6             # EKV specific current per square at 70 C, estimated
+# OP-AMP
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+TAIL = 16e-6                    # 8 units of 2 uA
+PAIR_FINGERS = 4                # a side
+PAIR_WIDTH = 25.0               # um, each finger
+PAIR_LENGTH = 1.0
+LOAD_UNITS = 2                  # a side, and two more in the cmfb diode
+MILLER_UNITS = 3
+X_NODE_SLOW_COLD = 0.27         # V, set by the output PMOS at 1.4 V (loop deck's .op)
+HEADROOM = 0.1                  # V beyond saturation
+HEADROOM_GUARD = 0.01           # the model's vdsat is within 5 %
+LOAD_STEP = 0.5                 # um, drawing grid of the load search
 
-# SETTLING
-STEP_ERROR = 0.5e-3 / 0.4
-SETTLING_WINDOW = 440e-9
-SLEW_TIME = 50e-9               # 0.2 V a side at 4 V/us
-RINGING_TIME = 175e-9
-GBW_MARGIN = 1.3
+# INVERSION MODEL
+# Long-channel BSIM4 in saturation, Id = W ueff Cox Vgsteff (Vgsteff + 2 vt) / (2 Abulk L). The
+# constants were fitted, per type, to a sweep of single diode-connected kit devices at 70 C (nfet
+# 2 to 16 um wide and 2 to 8 um long at 3 to 5 uA, pfet 10 to 50 um wide and 0.5 to 2 um long at
+# 1 to 4 uA, signoff sim at tt and fast_hot, schematic). They give gm/Id and vdsat within 5 % and
+# are the same at both process corners, since the corners move only the threshold.
+SLOPE = {"n": 1.66, "p": 2.34}             # weak-inversion gm/Id is 1/(n vt)
+ABULK = {"n": 1.26, "p": 1.26}
+MOBILITY = {"n": 0.0288, "p": 0.00871}     # ueff at 70 C, m^2/Vs
+MOBILITY_EXPONENT = {"n": -1.62, "p": -1.01}  # ueff against kelvin, the sweep again at slow_cold, 0 C
+BODY_RATIO = {"n": 0.24, "p": 0.28}        # gmbs/gm
+
+# OFF TOP-PLATE SWITCH
+# In p2 the p1 top-plate switch is off between a virtual ground and vss. .noise integrates its channel
+# noise current on Ci with no reset, so the noise deck reads it as a 1/f^2 density at the input,
+# although each p1 clears it in the circuit. Its current density, A^2/Hz at 70 C, comes from a
+# per-generator .noise summary of a copy of the noise deck (signoff sim at each corner, schematic).
+SWITCH_CURRENT = {"tt": 2.74e-32, "slow_cold": 2.35e-33, "fast_hot": 3.06e-31}
 
 # OUTPUT STAGE
 PHASE_MARGIN_DEG = 65.0
@@ -78,23 +105,6 @@ def folded_white_v2(density_v2, fu, osr):
     return density_v2 * (math.pi / 2) * fu / osr
 
 
-def pair_white_density(gm_pair, gm_load, temp_c):
-    """Differential input density of a weak-inversion pair with its loads."""
-    kt = BOLTZMANN * kelvin(temp_c)
-    return 4 * SLOPE * kt / gm_pair * (1 + 2 * GAMMA_LOAD / SLOPE * gm_load / gm_pair)
-
-
-def flicker_coefficient(noia, temp_c):
-    """Gate flicker density times area and f^ef, from the BSIM4 model in weak inversion.
-
-    With little channel charge the model's NOIA term gives q^2 kT n NOIA / (1e10 Cox^2 W L f^ef).
-    It reads high for a device in moderate inversion, so it bounds the loads from above.
-    Returned in V^2 um^2 Hz^(ef - 1).
-    """
-    kt = BOLTZMANN * kelvin(temp_c)
-    return CHARGE ** 2 * kt * SLOPE * noia / (1e10 * COX ** 2) * 1e12
-
-
 def band_power_integral(exponent, band=BAND):
     """Integral of f^-exponent over the band."""
     low, high = band
@@ -121,9 +131,102 @@ def ceil_to(value, step):
     return math.ceil(value / step - 1e-9) * step
 
 
-def gm_over_id(inversion, temp_c):
-    """EKV interpolation of gm/Id against the inversion coefficient."""
-    return 2 / (1 + math.sqrt(1 + 4 * inversion)) / (SLOPE * thermal_voltage(temp_c))
+def mim_capacitance(side, cap_corner):
+    """One square MIM unit of the given side in um, at the kit's MIM corner."""
+    area, shrink = kit.mim_parameters(cap_corner)
+    return area * (side + shrink * 1e6) ** 2
+
+
+# DEVICE NOISE
+
+
+@dataclass
+class Point:
+    """Operating point of one device in saturation."""
+    current: float
+    gm: float
+    gmbs: float
+    vgsteff: float
+    vdseff: float
+    abulk: float
+    ueff: float
+
+
+def oxide_capacitance(model):
+    return model["epsrox"] * EPSILON0 / model["toxe"]
+
+
+def effective_size(model, width, length):
+    return (width * kit.LENGTH_UNIT - 2 * model["wint"], length * kit.LENGTH_UNIT - 2 * model["lint"])
+
+
+def operating_point(model, width, length, current, temp_c):
+    """Vgsteff from the long-channel current, then gm from dId/dVgsteff dVgsteff/dVgs.
+
+    Vdseff is Vdsat, (Vgsteff + 2 vt)/Abulk.
+    """
+    if min(width, length, current) <= 0:
+        raise ValueError("width, length and current must be positive")
+    kind = model["type"]
+    vt = thermal_voltage(temp_c)
+    abulk = ABULK[kind]
+    ueff = MOBILITY[kind] * (kelvin(temp_c) / kelvin(TEMP_C)) ** MOBILITY_EXPONENT[kind]
+    weff, leff = effective_size(model, width, length)
+    drive = 2 * abulk * current * leff / (weff * ueff * oxide_capacitance(model))
+    vgsteff = math.sqrt(vt ** 2 + drive) - vt
+    gm = (current * (2 * vgsteff + 2 * vt) / (vgsteff * (vgsteff + 2 * vt))
+          * (1 - math.exp(-vgsteff / (SLOPE[kind] * vt))))
+    return Point(current=current, gm=gm, gmbs=BODY_RATIO[kind] * gm, vgsteff=vgsteff,
+                 vdseff=(vgsteff + 2 * vt) / abulk, abulk=abulk, ueff=ueff)
+
+
+def trap_charge_density(model, temp_c):
+    """BSIM4 N* = vt (Cox + Cdep0 + Cit) / q, with Cdep0 from NDEP at the model's TNOM."""
+    tnom = kelvin(model["tnom"])
+    vtm0 = BOLTZMANN * tnom / CHARGE
+    gap = 1.16 - 7.02e-4 * tnom ** 2 / (tnom + 1108.0)
+    intrinsic = 1.45e10 * (tnom / 300.15) ** 1.5 * math.exp(21.5565981 - gap / (2 * vtm0))
+    phi = vtm0 * math.log(model["ndep"] / intrinsic) + model["phin"] + 0.4
+    depletion = math.sqrt(CHARGE * SILICON_PERMITTIVITY * model["ndep"] * 1e6 / (2 * phi))
+    return thermal_voltage(temp_c) / CHARGE * (oxide_capacitance(model) + depletion + model["cit"])
+
+
+def flicker_current(model, point, width, length, frequency, temp_c):
+    """Drain current flicker density of BSIM4 fnoimod 1, A^2/Hz, in saturation (Nl = 0).
+
+    Ssi = q^2 kT Id ueff (NOIA ln(1 + N0/N*) + NOIB N0 + NOIC N0^2/2) / (1e10 f^EF Abulk Cox Lnoise^2)
+    Swi = NOIA kT Id^2 / (1e10 f^EF W L N*^2), and the model takes Ssi Swi / (Ssi + Swi).
+    Its length-modulation term is left out, which reads the pfet pair 15 % low at L = 1 um.
+    """
+    if model["fnoimod"] != 1:
+        raise kit.KitError(f"{model['model']}: fnoimod {model['fnoimod']:g}, the budget knows 1")
+    kt = BOLTZMANN * kelvin(temp_c)
+    cox = oxide_capacitance(model)
+    weff, leff = effective_size(model, width, length)
+    lnoise = leff - 2 * model["lintnoi"]
+    nstar = trap_charge_density(model, temp_c)
+    n0 = cox * point.vgsteff / CHARGE
+    per_hz = 1e10 * frequency ** model["ef"]
+    traps = (model["noia"] * math.log(1 + n0 / nstar) + model["noib"] * n0
+             + model["noic"] * n0 ** 2 / 2)
+    strong = CHARGE ** 2 * kt * point.current * point.ueff * traps / (
+        per_hz * point.abulk * cox * lnoise ** 2)
+    weak = model["noia"] * kt * point.current ** 2 / (per_hz * weff * leff * nstar ** 2)
+    return strong * weak / (strong + weak)
+
+
+def thermal_current(model, point, temp_c):
+    """Channel noise of BSIM4 tnoimod 1, A^2/Hz, with gds neglected beside gm + gmbs.
+
+    Sid = 4kT Vdseff / Id (gm + gmbs)^2 (RNOIA^2 - RNOIB^2)
+    """
+    if model["tnoimod"] != 1:
+        raise kit.KitError(f"{model['model']}: tnoimod {model['tnoimod']:g}, the budget knows 1")
+    beta = model["rnoia"]
+    theta = min(model["rnoib"], 0.9, 0.9 * beta)
+    conductance = point.gm + point.gmbs
+    return (4 * BOLTZMANN * kelvin(temp_c) * point.vdseff / point.current
+            * conductance ** 2 * (beta ** 2 - theta ** 2))
 
 
 # IDEAL LOOP
@@ -156,133 +259,259 @@ def quantization_noise_rms(points=65536, tone_bin=64, dbfs=SIGNAL_DBFS, settle=1
     return math.sqrt(power)
 
 
+# OP-AMP NOISE
+
+
+@dataclass
+class Design:
+    cs1: float = 1e-12
+    tail: float = TAIL
+    pair_width: float = PAIR_WIDTH
+    pair_length: float = PAIR_LENGTH
+    load_width: float = 6.0
+    load_length: float = 6.0
+    miller_side: float = 17.5   # um, each of MILLER_UNITS MIM units
+
+
+def device(name, width, length, current, process, temp_c):
+    model = kit.device_parameters(name, process, width, length)
+    return model, operating_point(model, width, length, current, temp_c)
+
+
+def opamp_noise(design, corner, temp_c=TEMP_C):
+    """Pair and load densities at the loop probe, both sides.
+
+    A side's current noise reaches the pair's gates through that side's gm. The probe sits on
+    the network side of the pair's gate capacitance, which divides the gate voltage with the
+    network's, so v^2 = 2 (fingers Sid_pair + units Sid_load) / gm_side^2 (1 + Cgate / Cnet)^2.
+    """
+    process, cap_corner = CORNERS[corner]
+    pair_model, pair = device(PFET, design.pair_width, design.pair_length,
+                              design.tail / 2 / PAIR_FINGERS, process, temp_c)
+    load_model, load = device(NFET, design.load_width, design.load_length,
+                              design.tail / 2 / LOAD_UNITS, process, temp_c)
+    gm_side = PAIR_FINGERS * pair.gm
+    weff, leff = effective_size(pair_model, design.pair_width, design.pair_length)
+    gate = PAIR_FINGERS * PAIR_GATE_FRACTION * weff * leff * oxide_capacitance(pair_model)
+    scale = 2 / gm_side ** 2 * (1 + gate / network_capacitance(design, cap_corner)) ** 2
+
+    def pair_flicker(frequency):
+        return PAIR_FINGERS * flicker_current(pair_model, pair, design.pair_width, design.pair_length,
+                                              frequency, temp_c)
+
+    def load_flicker(frequency):
+        return LOAD_UNITS * flicker_current(load_model, load, design.load_width, design.load_length,
+                                            frequency, temp_c)
+
+    # each part falls as f^-EF, so its band power is its 1 Hz density times the band integral
+    return {
+        "gm_side": gm_side,
+        "flicker_at": lambda frequency: scale * (pair_flicker(frequency) + load_flicker(frequency)),
+        "flicker_pair": scale * pair_flicker(1.0) * band_power_integral(pair_model["ef"]),
+        "flicker_load": scale * load_flicker(1.0) * band_power_integral(load_model["ef"]),
+        "thermal": scale * (PAIR_FINGERS * thermal_current(pair_model, pair, temp_c)
+                            + LOAD_UNITS * thermal_current(load_model, load, temp_c)),
+    }
+
+
+def network_capacitance(design, cap_corner):
+    """Ci1 + Cs1 + wiring on the virtual ground in p2, the network side of the probe."""
+    return (design.cs1 / A1 + design.cs1) * mim_scale(cap_corner) + CP_PROBE
+
+
+def loop_fu(design, gm_side, cap_corner):
+    """int1's unity-gain frequency in p2, beta GBW, with the MIMs at their corner."""
+    ci1 = design.cs1 / A1 * mim_scale(cap_corner)
+    cs1 = design.cs1 * mim_scale(cap_corner)
+    cc = MILLER_UNITS * mim_capacitance(design.miller_side, cap_corner)
+    return ci1 / (ci1 + cs1 + CP) * gm_side / (2 * math.pi * cc)
+
+
+def mim_scale(cap_corner):
+    """Ratio of an integrator MIM at a corner to its nominal value (11.03 um units)."""
+    return mim_capacitance(11.03, cap_corner) / mim_capacitance(11.03, "nom")
+
+
+def switch_v2(corner, design):
+    """In-band input power of the off top-plate switches as the noise deck refers it.
+
+    Each switch's current i into a virtual ground gives i / (w Ci) at the output, and the
+    probe's noise gain (Ci + Cs + Cp) / Ci brings it to i / (w (Ci + Cs + Cp)) at the input.
+    """
+    _, cap_corner = CORNERS[corner]
+    low, high = BAND
+    return (2 * SWITCH_CURRENT[corner] / (2 * math.pi * network_capacitance(design, cap_corner)) ** 2
+            * (1 / low - 1 / high))
+
+
+def noise_terms(design=None, corner="tt", temp=TEMP_C):
+    """Input-referred terms in uVrms, split as the noise deck splits them."""
+    design = design or Design()
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}")
+    _, cap_corner = CORNERS[corner]
+    opamp = opamp_noise(design, corner, temp)
+    fu1 = loop_fu(design, opamp["gm_side"], cap_corner)
+
+    # the deck reads its flat part at the density's minimum, near fu/4
+    white_density = opamp["thermal"] + opamp["flicker_at"](fu1 / 4)
+    flicker_v2 = opamp["flicker_pair"] + opamp["flicker_load"] + switch_v2(corner, design)
+    white1_v2 = folded_white_v2(white_density, fu1, OSR)
+
+    # int2's op-amp density is int1's, over its own fu
+    cs2 = design.cs1 * CS2_OVER_CS1
+    int2_v2 = (ktc_v2(cs2, temp, OSR) + flicker_v2
+               + white1_v2 * INT2_FU_RATIO) / in_band_gain(A1, BAND[1], FS) ** 2
+
+    terms = {
+        "ktc1": math.sqrt(ktc_v2(design.cs1, temp, OSR)) * 1e6,
+        "flicker1": math.sqrt(flicker_v2) * 1e6,
+        "white1": math.sqrt(white1_v2) * 1e6,
+        "int2": math.sqrt(int2_v2) * 1e6,
+    }
+    terms["input"] = rss(terms.values())
+    terms.update(
+        flicker_pair=math.sqrt(opamp["flicker_pair"]) * 1e6,
+        flicker_load=math.sqrt(opamp["flicker_load"]) * 1e6,
+        switch=math.sqrt(switch_v2(corner, design)) * 1e6,
+        white_density_nv=math.sqrt(white_density) * 1e9,
+        fu1=fu1, gm_side=opamp["gm_side"])
+    return terms
+
+
 # SIZING
 
 
-def load_size(current, temp_c):
-    """Narrowest NMOS load of LOAD_LENGTH within its flicker share, and its gm over the pair's."""
-    k_nfet = flicker_coefficient(NOIA_NFET, temp_c) * band_power_integral(EF_NFET)
-    pair_gm_over_id = 1 / (SLOPE * thermal_voltage(temp_c))
-    for width in np.arange(1.0, 1000.0, 1.0):
-        inversion = current * LOAD_LENGTH / (ISPEC_NFET * width)
-        ratio = gm_over_id(inversion, temp_c) / pair_gm_over_id
-        if 2 * k_nfet * ratio ** 2 / (width * LOAD_LENGTH) <= (FLICKER_LOAD_ALLOWANCE * 1e-6) ** 2:
-            return float(width), ratio
-    raise ValueError("no NMOS load of this length meets its flicker share")
+def load_flicker(design, width, length):
+    trial = replace(design, load_width=width, load_length=length)
+    return math.sqrt(opamp_noise(trial, "tt")["flicker_load"]) * 1e6
+
+
+def load_headroom(design, width, length):
+    """Margin of a load beyond saturation at slow_cold, 0 C, where x sits lowest."""
+    model = kit.device_parameters(NFET, "ss", width, length)
+    point = operating_point(model, width, length, design.tail / 2 / LOAD_UNITS, 0.0)
+    return X_NODE_SLOW_COLD - point.vdseff
+
+
+def load_size(design):
+    """Load unit of least gate area within its flicker share and the headroom rule.
+
+    Six units hang on cmc (four loads and the CMFB diode), so the least area also keeps the
+    diode pole of the common-mode loop highest.
+    """
+    steps = np.arange(1.0, 12.0 + 1e-9, LOAD_STEP)
+    best = None
+    for width in steps:
+        for length in steps:
+            area = width * length
+            if best is not None and area >= best[0]:
+                continue
+            if load_headroom(design, width, length) < HEADROOM + HEADROOM_GUARD:
+                continue
+            if load_flicker(design, width, length) <= FLICKER_LOAD_ALLOWANCE:
+                best = (area, float(width), float(length))
+    if best is None:
+        raise ValueError("no NMOS load meets its flicker share within the headroom")
+    return best[1], best[2]
+
+
+def pair_size(design):
+    """Narrowest pair finger of PAIR_LENGTH within the pair's flicker share."""
+    for width in np.arange(5.0, 100.0 + 1e-9, 2.5):
+        trial = replace(design, pair_width=float(width))
+        if math.sqrt(opamp_noise(trial, "tt")["flicker_pair"]) * 1e6 <= FLICKER_PAIR_ALLOWANCE:
+            return float(width)
+    raise ValueError("no pair finger meets its flicker share")
+
+
+def miller_size(design):
+    """Smallest MIM unit for the folded white share at fast_hot, with fu over FU_FLOOR at slow_cold."""
+    for side in np.arange(10.0, 30.0 + 1e-9, 0.5):
+        trial = replace(design, miller_side=float(side))
+        if noise_terms(trial, "fast_hot")["white1"] > WHITE1_ALLOWANCE:
+            continue
+        if loop_fu_at(trial, "slow_cold", 0.0) < FU_FLOOR:
+            raise ValueError(f"a {side} um Miller unit meets the white share but leaves fu under the floor")
+        return float(side)
+    raise ValueError("no Miller unit meets the white share")
+
+
+def loop_fu_at(design, corner, temp_c):
+    process, cap_corner = CORNERS[corner]
+    pair_model, pair = device(PFET, design.pair_width, design.pair_length,
+                              design.tail / 2 / PAIR_FINGERS, process, temp_c)
+    return loop_fu(design, PAIR_FINGERS * pair.gm, cap_corner)
+
+
+def output_stage(design):
+    """Iq for the phase margin, the second pole placed from int1's fu at fast_hot."""
+    fu1 = loop_fu_at(design, "fast_hot", TEMP_C)
+    cc = MILLER_UNITS * mim_capacitance(design.miller_side, "nom")
+    ci1 = design.cs1 / A1
+    load_cap = design.cs1 * CS2_OVER_CS1 + OUTPUT_WIRE_CAP + ci1 * (design.cs1 + CP) / (ci1 + design.cs1 + CP)
+    effective_cap = (X_NODE_CAP * cc + X_NODE_CAP * load_cap + cc * load_cap) / cc
+    second_pole = fu1 / math.tan(math.radians(90 - PHASE_MARGIN_DEG))
+    iq_min = 2 * math.pi * second_pole * effective_cap / (2 * OUTPUT_GM_OVER_ID)
+    return iq_min, ceil_to(iq_min / (1 - IQ_WINDOW), 1e-6)
 
 
 def size():
-    temp = TEMP_C
-    sizes = {}
-
-    cs1 = ceil_to(ktc_v2(1.0, temp, OSR) / (KTC1_ALLOWANCE * 1e-6) ** 2, CAP_STEP)
-    cs2 = cs1 * CS2_OVER_CS1
-    sizes.update(cs1=cs1, ci1=cs1 / A1, cs2=cs2, ci2=cs2 / A2)
-    beta1 = sizes["ci1"] / (sizes["ci1"] + cs1 + CP)
-    beta2 = sizes["ci2"] / (sizes["ci2"] + cs2 + CP)
-
-    k_pfet = flicker_coefficient(NOIA_PFET, temp) * band_power_integral(EF_PFET)
-    pair_area = ceil_to(2 * k_pfet / (FLICKER_PAIR_ALLOWANCE * 1e-6) ** 2, 10.0)
-    fu_min = math.log(1 / STEP_ERROR) / (2 * math.pi * (SETTLING_WINDOW - SLEW_TIME - RINGING_TIME))
-    gbw = GBW_MARGIN * fu_min / min(beta1, beta2)
-
-    # The loads' gm ratio sets the white noise, hence Cc and the tail, which sets the
-    # loads' current in turn. A few passes settle it.
-    tail = 16e-6
-    for _ in range(10):
-        load_width, ratio = load_size(tail / 2, temp)
-        white_factor = SLOPE * BOLTZMANN * kelvin(temp) * (1 + 2 * GAMMA_LOAD / SLOPE * ratio)
-        cc = ceil_to(white_factor * beta1 / (OSR * (WHITE1_ALLOWANCE * 1e-6) ** 2), CC_STEP)
-        previous, tail = tail, ceil_to(2 * 2 * math.pi * cc * gbw * SLOPE * thermal_voltage(temp), 2e-6)
-        if math.isclose(tail, previous):
-            break
-    gm_pair = tail / 2 / (SLOPE * thermal_voltage(temp))
-
-    fu1 = beta1 * gm_pair / (2 * math.pi * cc)
-    load_cap = cs2 + OUTPUT_WIRE_CAP + sizes["ci1"] * (cs1 + CP) / (sizes["ci1"] + cs1 + CP)
-    effective_cap = (X_NODE_CAP * cc + X_NODE_CAP * load_cap + cc * load_cap) / cc
-    second_pole = fu1 / math.tan(math.radians(90 - PHASE_MARGIN_DEG))
-    gm_out = 2 * math.pi * second_pole * effective_cap
-    iq_min = gm_out / (2 * OUTPUT_GM_OVER_ID)
-    iq = ceil_to(iq_min / (1 - IQ_WINDOW), 1e-6)
-
-    sizes.update(beta1=beta1, beta2=beta2, cc=cc, tail=tail, gm_pair=gm_pair,
-                 gm_load=ratio * gm_pair, gbw=gm_pair / (2 * math.pi * cc), fu1=fu1,
-                 fu2=beta2 * gm_pair / (2 * math.pi * cc), pair_area=pair_area,
-                 load_width=load_width, iq_min=iq_min, iq=iq, slew=tail / 2 / cc)
-    return sizes
-
-
-def noise_terms(sizes, temp=TEMP_C):
-    """Input-referred terms in uVrms from the sizes."""
-    density = pair_white_density(sizes["gm_pair"], sizes["gm_load"], temp)
-    k_pfet = flicker_coefficient(NOIA_PFET, temp) * band_power_integral(EF_PFET)
-    k_nfet = flicker_coefficient(NOIA_NFET, temp) * band_power_integral(EF_NFET)
-    ratio = sizes["gm_load"] / sizes["gm_pair"]
-    flicker_v2 = (2 * k_pfet / sizes["pair_area"]
-                  + 2 * k_nfet * ratio ** 2 / (sizes["load_width"] * LOAD_LENGTH))
-    white1_v2 = folded_white_v2(density, sizes["fu1"], OSR)
-
-    # int2 uses the same op-amp, so its flicker is int1's
-    int2_v2 = (ktc_v2(sizes["cs2"], temp, OSR) + folded_white_v2(density, sizes["fu2"], OSR)
-               + flicker_v2) / in_band_gain(A1, BAND[1], FS) ** 2
-
-    terms = {
-        "ktc1": math.sqrt(ktc_v2(sizes["cs1"], temp, OSR)) * 1e6,
-        "white1": math.sqrt(white1_v2) * 1e6,
-        "flicker1": math.sqrt(flicker_v2) * 1e6,
-        "int2": math.sqrt(int2_v2) * 1e6,
-        "ref_bias": REF_BIAS_ALLOWANCE,
-    }
-    terms["total"] = rss(terms.values())
-    terms["white_density_nv"] = math.sqrt(density) * 1e9
-    return terms
+    cs1 = ceil_to(ktc_v2(1.0, TEMP_C, OSR) / (KTC1_ALLOWANCE * 1e-6) ** 2, CAP_STEP)
+    design = Design(cs1=cs1)
+    design = replace(design, pair_width=pair_size(design))
+    design = replace(design, **dict(zip(("load_width", "load_length"), load_size(design))))
+    design = replace(design, miller_side=miller_size(design))
+    iq_min, iq = output_stage(design)
+    cc = MILLER_UNITS * mim_capacitance(design.miller_side, "nom")
+    return {"design": design, "cs1": cs1, "ci1": cs1 / A1, "cs2": cs1 * CS2_OVER_CS1,
+            "ci2": cs1 * CS2_OVER_CS1 / A2, "cc": cc, "tail": design.tail, "iq_min": iq_min, "iq": iq,
+            "slew": design.tail / 2 / cc,
+            "load_headroom": load_headroom(design, design.load_width, design.load_length)}
 
 
 def main():
     sizes = size()
-    terms = noise_terms(sizes)
+    design = sizes["design"]
     quantization = quantization_noise_rms() * 1e6
     signal_rms = FULL_SCALE * 10 ** (SIGNAL_DBFS / 20) / math.sqrt(2)
-    sndr = sndr_db(signal_rms, rss([terms["total"], quantization]) * 1e-6)
-    gain = in_band_gain(A1, BAND[1], FS)
 
-    print(f"Noise at {TEMP_C:.0f} C, OSR {OSR}, {BAND[0]:.0f} Hz to {BAND[1]:.0f} Hz, input-referred")
+    print(f"Noise at {TEMP_C:.0f} C, OSR {OSR}, {BAND[0]:.0f} Hz to {BAND[1]:.0f} Hz, input-referred, uVrms")
+    columns = list(CORNERS)
+    terms = {corner: noise_terms(design, corner) for corner in columns}
     rows = [
-        ("kT/C of int1", terms["ktc1"], f"Cs1 {sizes['cs1'] * 1e12:.2f} pF"),
-        ("op-amp white, folded", terms["white1"],
-         f"{terms['white_density_nv']:.1f} nV/rtHz over fu {sizes['fu1'] / 1e6:.1f} MHz"),
-        ("pair and load flicker", terms["flicker1"], f"pair {sizes['pair_area']:.0f} um^2 a device"),
-        ("int2", terms["int2"], f"over int1's gain {gain:.1f} at the band edge"),
-        ("references and bias", terms["ref_bias"], "allowance"),
-        ("total", terms["total"], f"limit {THERMAL_LIMIT_UV:.0f} uV"),
-        ("ideal quantization", quantization, f"{SIGNAL_DBFS:.0f} dBFS tone, 65536 points"),
+        ("kT/C of int1", "ktc1"),
+        ("op-amp flicker", "flicker1"),
+        ("  pair", "flicker_pair"),
+        ("  loads", "flicker_load"),
+        ("  off top-plate switch", "switch"),
+        ("op-amp white, folded", "white1"),
+        ("int2", "int2"),
+        ("total", "input"),
     ]
-    print(f"  {'term':<24}{'uVrms':>8}   basis")
-    for name, value, basis in rows:
-        print(f"  {name:<24}{value:8.1f}   {basis}")
-    print(f"  SNDR at {SIGNAL_DBFS:.0f} dBFS {sndr:.1f} dB, limit {SNDR_LIMIT_DB:.0f} dB")
+    print(f"  {'term':<26}" + "".join(f"{corner:>11}" for corner in columns))
+    for label, key in rows:
+        print(f"  {label:<26}" + "".join(f"{terms[corner][key]:11.2f}" for corner in columns))
+    print(f"  {'white density, nV/rtHz':<26}" + "".join(f"{terms[c]['white_density_nv']:11.1f}" for c in columns))
+    print(f"  {'fu of int1, MHz':<26}" + "".join(f"{terms[c]['fu1'] / 1e6:11.2f}" for c in columns))
+    worst = max(terms[corner]["input"] for corner in columns)
+    print(f"  worst {worst:.1f} uV against {NOISE_TARGET_UV:.0f} (aim {NOISE_AIM_UV:.0f}, limit {THERMAL_LIMIT_UV:.0f})")
+    print(f"  ideal quantization {quantization:.1f} uV, SNDR at {SIGNAL_DBFS:.0f} dBFS "
+          f"{sndr_db(signal_rms, rss([worst, quantization]) * 1e-6):.1f} dB, limit {SNDR_LIMIT_DB:.0f} dB")
 
     print("\nSizes")
     size_rows = [
-        ("Cs1", f"{sizes['cs1'] * 1e12:.2f} pF"),
-        ("Ci1", f"{sizes['ci1'] * 1e12:.2f} pF"),
-        ("Cs2", f"{sizes['cs2'] * 1e12:.2f} pF"),
-        ("Ci2", f"{sizes['ci2'] * 1e12:.2f} pF"),
-        ("input pair area", f"{sizes['pair_area']:.0f} um^2 a device"),
-        ("Cc", f"{sizes['cc'] * 1e12:.2f} pF"),
-        ("tail current", f"{sizes['tail'] * 1e6:.0f} uA"),
+        ("Cs1, Ci1", f"{sizes['cs1'] * 1e12:.2f} pF, {sizes['ci1'] * 1e12:.2f} pF"),
+        ("Cs2, Ci2", f"{sizes['cs2'] * 1e12:.2f} pF, {sizes['ci2'] * 1e12:.2f} pF"),
+        ("input pair", f"{PAIR_FINGERS} x {design.pair_width:g}/{design.pair_length:g} um a side"),
+        ("NMOS loads", f"{LOAD_UNITS} x {design.load_width:g}/{design.load_length:g} um a side, "
+                       f"{sizes['load_headroom'] * 1e3:.0f} mV of vdsat margin at slow_cold"),
+        ("Cc", f"{MILLER_UNITS} x {design.miller_side:g} um MIM, {sizes['cc'] * 1e12:.2f} pF"),
+        ("tail current", f"{sizes['tail'] * 1e6:.0f} uA, slew {sizes['slew'] / 1e6:.1f} V/us a side"),
         ("Iq", f"{sizes['iq'] * 1e6:.0f} uA a side ({sizes['iq_min'] * 1e6:.1f} uA for the second pole)"),
-        ("NMOS loads", f"{sizes['load_width']:.0f}/{LOAD_LENGTH:.0f} um for their flicker share"),
     ]
     for name, value in size_rows:
         print(f"  {name:<24}{value}")
-
-    print("\nLoop")
-    print(f"  beta {sizes['beta1']:.2f} (int1), {sizes['beta2']:.2f} (int2)")
-    print(f"  GBW {sizes['gbw'] / 1e6:.1f} MHz, fu {sizes['fu1'] / 1e6:.1f} MHz (int1), "
-          f"{sizes['fu2'] / 1e6:.1f} MHz (int2)")
-    print(f"  slew {sizes['slew'] / 1e6:.1f} V/us a side")
 
 
 if __name__ == "__main__":

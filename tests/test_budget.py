@@ -1,9 +1,33 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from model import budget
+from model import budget, kit
+
+KT70 = 1.380649e-23 * 343.15
+
+# NOISE DECK TERMS, uVrms
+# signoff sim signoff/modulator.toml noise --corner C, schematic, at 70 C, on the sizes of the
+# commit "Noise sizing: 6/6 NMOS loads and CMFB diode, 1.87 pF Miller cap"
+BENCH = {
+    "tt": {"ktc1": 12.168, "flicker1": 10.194, "white1": 7.9786, "int2": 1.336, "input": 17.816},
+    "slow_cold": {"ktc1": 12.168, "flicker1": 9.5387, "white1": 7.485, "int2": 1.3194, "input": 17.228},
+    "fast_hot": {"ktc1": 12.168, "flicker1": 14.282, "white1": 8.5038, "int2": 1.4285, "input": 20.649},
+}
+
+# SINGLE DEVICES AT 70 C, tt
+# Diode-connected kit devices, .noise of the drain current at 1 kHz and 1 MHz (signoff sim at tt,
+# 70 C, schematic): W, L, Id, gm/Id, flicker at 1 kHz and channel noise, A^2/Hz
+DEVICES = [
+    (budget.NFET, 6.0, 6.0, 4e-6, 9.82, 44.45e-24, 1.712e-24),
+    (budget.NFET, 8.0, 2.0, 4e-6, 16.02, 213.8e-24, 2.556e-24),
+    (budget.PFET, 25.0, 1.0, 2e-6, 15.49, 9.15e-24, 0.390e-24),
+]
+
+
+# KNOWN ANSWERS
 
 
 def test_ktc_of_1pf_at_70c():
@@ -28,12 +52,6 @@ def test_total_of_known_terms():
     assert budget.rss([12.2, 4.4, 7.0, 5.0]) == pytest.approx(15.56, abs=0.01)
 
 
-def test_pair_flicker_of_large_pair():
-    # 2 x 1000 um^2 of pfet_01v8 gives about 2 uV over the band
-    coefficient = budget.flicker_coefficient(budget.NOIA_PFET, 70.0) * budget.band_power_integral(1.0)
-    assert math.sqrt(2 * coefficient / 1000) == pytest.approx(1.93e-6, rel=0.01)
-
-
 def test_band_power_integral():
     assert budget.band_power_integral(1.0) == pytest.approx(math.log(200))
     assert budget.band_power_integral(0.0) == pytest.approx(3980.0)
@@ -47,6 +65,144 @@ def test_band_edge_gain_and_sndr():
         budget.sndr_db(0.1, 0.0)
 
 
+def test_thermal_current_of_known_point():
+    # 4kT Vdseff/Id (gm + gmbs)^2 (0.94^2 - 0.26^2) with 0.19 V, 4 uA and 50 uS
+    model = {"model": "test", "tnoimod": 1.0, "rnoia": 0.94, "rnoib": 0.26}
+    point = budget.Point(current=4e-6, gm=40e-6, gmbs=10e-6, vgsteff=0.1, vdseff=0.19, abulk=1.2, ueff=0.03)
+    expected = 4 * KT70 * 0.19 / 4e-6 * 50e-6 ** 2 * (0.94 ** 2 - 0.26 ** 2)
+    assert budget.thermal_current(model, point, 70.0) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(1.836e-24, rel=1e-3)
+
+
+def test_flicker_current_of_known_point():
+    # NOIA only, weak and strong parts worked by hand for a 6/6 um nfet at 4 uA
+    model = dict(kit.device_parameters(budget.NFET, "tt", 6.0, 6.0), noib=0.0, noic=0.0)
+    point = budget.Point(current=4e-6, gm=38e-6, gmbs=9e-6, vgsteff=0.16, vdseff=0.19, abulk=1.26, ueff=0.0288)
+    cox = 3.9 * 8.8541878128e-12 / 4.148e-9
+    weff, leff = 6e-6 - 2 * model["wint"], 6e-6 - 2 * model["lint"]
+    nstar = budget.trap_charge_density(model, 70.0)
+    n0 = cox * 0.16 / 1.602176634e-19
+    strong = (1.602176634e-19 ** 2 * KT70 * 4e-6 * 0.0288 * 2.5e42 * math.log(1 + n0 / nstar)
+              / (1e10 * 1e3 ** 0.84 * 1.26 * cox * (leff + 2e-7) ** 2))
+    weak = 2.5e42 * KT70 * 16e-12 / (1e10 * 1e3 ** 0.84 * weff * leff * nstar ** 2)
+    assert budget.flicker_current(model, point, 6.0, 6.0, 1e3, 70.0) == pytest.approx(
+        strong * weak / (strong + weak), rel=1e-9)
+    assert budget.flicker_current(model, point, 6.0, 6.0, 2e3, 70.0) == pytest.approx(
+        budget.flicker_current(model, point, 6.0, 6.0, 1e3, 70.0) / 2 ** 0.84, rel=1e-9)
+
+
+def test_trap_charge_density_of_the_nfet():
+    # vt (Cox + Cdep0) / q with NDEP 1.7e17 and TNOM 30 C: Cdep0 near 1.3 mF/m^2
+    model = kit.device_parameters(budget.NFET, "tt", 6.0, 6.0)
+    cox = budget.oxide_capacitance(model)
+    ratio = budget.trap_charge_density(model, 70.0) * 1.602176634e-19 / (budget.thermal_voltage(70.0) * cox)
+    assert ratio == pytest.approx(1.157, abs=0.005)
+
+
+# KIT
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_kit_noise_parameters(process):
+    nfet = kit.device_parameters(budget.NFET, process, 6.0, 6.0)
+    pfet = kit.device_parameters(budget.PFET, process, 25.0, 1.0)
+    assert (nfet["type"], pfet["type"]) == ("n", "p")
+    assert (nfet["fnoimod"], nfet["tnoimod"], pfet["fnoimod"], pfet["tnoimod"]) == (1, 1, 1, 1)
+    assert (nfet["noia"], nfet["noib"], nfet["noic"], nfet["ef"]) == (2.5e42, 0.0, 0.0, 0.84)
+    assert (pfet["noia"], pfet["noib"], pfet["noic"], pfet["ef"]) == (1.5e42, 0.0, 0.0, 1.0)
+    assert (nfet["rnoia"], nfet["rnoib"], pfet["rnoia"], pfet["rnoib"]) == (0.94, 0.26, 0.69, 0.34)
+    assert (nfet["lintnoi"], pfet["lintnoi"]) == (-1e-7, -2e-7)
+    assert nfet["toxe"] == pytest.approx(4.148e-9)
+
+
+def test_kit_corner_moves_the_effective_length():
+    # lint = 1.1932e-8 - sw_polycd, where the corners take 5.5 nm off or on the poly
+    lint = {process: kit.device_parameters(budget.NFET, process, 6.0, 6.0)["lint"] for process in ("tt", "ss", "ff")}
+    assert lint["tt"] == pytest.approx(1.1932e-8)
+    assert lint["ff"] == pytest.approx(1.1932e-8 + 5.5e-9)
+    assert lint["ss"] == pytest.approx(1.1932e-8 - 5.5e-9)
+
+
+def test_kit_mim_corners():
+    assert kit.mim_parameters("nom") == pytest.approx((2e-15, 1.5e-7))
+    assert budget.mim_capacitance(17.5, "nom") == pytest.approx(0.623e-12, rel=1e-3)
+    assert budget.mim_scale("low") < 1 < budget.mim_scale("high")
+
+
+def test_kit_without_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT"):
+        kit.device_parameters(budget.NFET, "tt", 6.0, 6.0)
+
+
+def fake_kit(root, model_lines):
+    combined = root / "sky130A" / "libs.tech" / "combined"
+    (combined / "continuous").mkdir(parents=True)
+    (combined / "sky130.lib.spice").write_text(
+        ".lib tt\n.param MC_MM_SWITCH=0\n.include continuous/parameters_fet_tt.spice\n"
+        ".include continuous/models_fet.spice\n.endl tt\n")
+    (combined / "continuous" / "parameters_fet_tt.spice").write_text(".param sw_polycd = {0.0}\n")
+    if model_lines is not None:
+        (combined / "continuous" / "models_fet.spice").write_text(
+            ".subckt sky130_fd_pr__nfet_01v8 d g s b mult=1\n"
+            "Msky130_fd_pr__nfet_01v8 d g s b nshort_model l = {l} w = {w}\n"
+            ".ends sky130_fd_pr__nfet_01v8\n"
+            ".model nshort_model.1 nmos\n+ lmin = 1e-6 lmax = 2e-5 wmin = 1e-6 wmax = 1e-3\n" + model_lines)
+
+
+def test_kit_missing_parameter_fails(tmp_path, monkeypatch):
+    fake_kit(tmp_path, "+ fnoimod = 1 tnoimod = 1 noib = 0 noic = 0 em = 4.1e7 ef = 0.84\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="noia"):
+        kit.device_parameters(budget.NFET, "tt", 6.0, 6.0)
+
+
+def test_kit_missing_model_file_fails(tmp_path, monkeypatch):
+    fake_kit(tmp_path, None)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="models_fet.spice"):
+        kit.device_parameters(budget.NFET, "tt", 6.0, 6.0)
+
+
+def test_kit_size_outside_every_bin_fails():
+    with pytest.raises(kit.KitError, match="bin"):
+        kit.device_parameters(budget.NFET, "tt", 6.0, 40.0)
+
+
+# AGAINST THE SIMULATOR
+
+
+@pytest.mark.parametrize("name, width, length, current, gm_over_id, flicker, thermal", DEVICES)
+def test_devices_against_their_noise_runs(name, width, length, current, gm_over_id, flicker, thermal):
+    model, point = budget.device(name, width, length, current, "tt", 70.0)
+    assert point.gm / current == pytest.approx(gm_over_id, rel=0.05)
+    assert budget.flicker_current(model, point, width, length, 1e3, 70.0) == pytest.approx(flicker, rel=0.2)
+    assert budget.thermal_current(model, point, 70.0) == pytest.approx(thermal, rel=0.1)
+
+
+@pytest.mark.parametrize("corner", list(BENCH))
+def test_budget_predicts_the_noise_deck(corner):
+    terms = budget.noise_terms(budget.Design(), corner)
+    for name in ("ktc1", "flicker1", "white1", "input"):
+        assert terms[name] == pytest.approx(BENCH[corner][name], rel=0.2), name
+    assert terms["int2"] == pytest.approx(BENCH[corner]["int2"], rel=0.2)
+
+
+def test_load_headroom_against_slow_cold():
+    # loop deck's .op at slow_cold: 6/6 loads 0.115 V, the earlier 8/2 loads 0.180 V beyond saturation
+    design = budget.Design()
+    assert budget.load_headroom(design, 6.0, 6.0) == pytest.approx(0.115, abs=0.01)
+    assert budget.load_headroom(design, 8.0, 2.0) == pytest.approx(0.180, abs=0.01)
+
+
+def test_missing_corner_fails():
+    with pytest.raises(ValueError):
+        budget.noise_terms(budget.Design(), "slow_hot")
+
+
+# SIZING
+
+
 def test_ideal_loop_density():
     out = budget.ideal_loop(np.full(416, 0.2))[160:]
     assert np.mean(out > 0) == pytest.approx(0.700, abs=0.006)
@@ -56,29 +212,36 @@ def test_quantization_near_first_cut():
     assert 8.0 < budget.quantization_noise_rms() * 1e6 < 14.0
 
 
-def test_first_cut_sizes_and_terms():
+def test_sizes_are_the_drawn_ones():
     sizes = budget.size()
+    design = sizes["design"]
     assert sizes["cs1"] == pytest.approx(1e-12)
     assert sizes["ci1"] == pytest.approx(2e-12)
     assert sizes["cs2"] == pytest.approx(0.25e-12)
     assert sizes["ci2"] == pytest.approx(0.5e-12)
-    assert sizes["beta1"] == pytest.approx(0.571, abs=0.001)
-    assert sizes["beta2"] == pytest.approx(0.4)
-    assert 100 <= sizes["pair_area"] <= 200
-    assert 12e6 <= sizes["gbw"] <= 20e6
-    assert sizes["slew"] >= 4e6 - 1
+    assert (design.pair_width, design.pair_length) == (25.0, 1.0)
+    assert (design.load_width, design.load_length) == (6.0, 6.0)
+    assert design.miller_side == 17.5
+    assert sizes["cc"] == pytest.approx(1.87e-12, rel=0.01)
+    assert sizes["slew"] >= 4e6
+    assert sizes["load_headroom"] >= budget.HEADROOM
+    assert budget.loop_fu_at(design, "slow_cold", 0.0) >= budget.FU_FLOOR
 
-    terms = budget.noise_terms(sizes)
-    assert terms["ktc1"] == pytest.approx(12.17, abs=0.01)
-    assert terms["flicker1"] == pytest.approx(7.0, abs=0.1)
-    assert terms["white1"] <= budget.WHITE1_ALLOWANCE
-    assert terms["total"] < budget.THERMAL_LIMIT_UV
-    assert terms["total"] == pytest.approx(budget.rss(
-        [terms[name] for name in ("ktc1", "white1", "flicker1", "int2", "ref_bias")]))
+
+def test_sized_design_meets_the_target_everywhere():
+    design = budget.size()["design"]
+    worst = max(budget.noise_terms(design, corner)["input"] for corner in budget.CORNERS)
+    assert worst <= budget.NOISE_TARGET_UV
+
+
+def test_longer_loads_lower_the_flicker():
+    design = budget.Design()
+    short = budget.noise_terms(replace(design, load_width=2.0, load_length=2.0), "tt")["flicker_load"]
+    assert short > 2 * budget.noise_terms(design, "tt")["flicker_load"]
 
 
 def test_main_prints_table(capsys):
     budget.main()
     output = capsys.readouterr().out
-    for label in ("Cs1", "Ci1", "Cs2", "Ci2", "input pair area", "Cc", "tail current", "Iq", "SNDR"):
+    for label in ("Cs1", "Cs2", "input pair", "NMOS loads", "Cc", "tail current", "Iq", "SNDR", "fast_hot"):
         assert label in output
