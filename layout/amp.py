@@ -6,14 +6,14 @@ import klayout.db as db
 # DEVICE SIZES (um)
 PAIR_W, PAIR_L = 25, 1              # input pair, one finger a device
 TAIL_W, TAIL_L = 4, 2
-LOAD_W, LOAD_L = 8, 2               # op-amp loads and cmfb diode
+LOAD_W, LOAD_L = 6, 6               # op-amp loads and cmfb diode
 STEER_W, STEER_L = 8, 1
 OUTP_W, OUTP_L = 4, 0.5             # output PMOS unit
 OUTN_W, OUTN_L = 12, 0.5            # output NMOS unit
 SWITCH_W, SWITCH_L = 0.84, 0.15
 DUMMY_W = 0.42                      # y-side charge dummies
 RZ_W, RZ_L = 1.41, 15
-CC_SIDE = 14.5                      # Miller unit
+CC_SIDE = 17.5                      # Miller unit
 CB_SIDE = 15.6                      # battery unit
 CS_SIDE = 6.9                       # cmfb sense and refresh unit
 
