@@ -60,10 +60,10 @@ iion 0 outn dc 0 ac 0
 
 * FIXTURE
 * The virtual grounds float in both phases and are tied through 1 TOhm to a source at their
-* transient value. Nodes that hang on a capacitor from a driven node are tied through 1 GOhm to
-* a source that keeps their transient offset from that node, so junction leakage (about 0.45 pA)
-* cannot move their bias: y from x (battery Cb), sense from the output common mode, and the
-* boosted node of each bootswitch from its bottom plate.
+* transient value. Nodes that hang on a capacitor from a driven node are tied to a source that
+* keeps their transient offset from that node, so junction leakage cannot move their bias: y from
+* x (battery Cb), sense from the sense inputs' common mode, and the boosted node of each
+* bootswitch from its bottom plate.
 rfixvp vgp fixvp 1e12
 vfixvp fixvp 0 0
 rfixvn vgn fixvn 1e12
@@ -141,6 +141,15 @@ alter voffbon dc = $&value
 foreach n $boosted_load
   let value = v({$n}.top)[last] - v({$n}.bottom)[last]
   alter voff_{$n} dc = $&value
+end
+* The ties hold the bias of the small-signal analyses. At 1 GOhm they barely load the transient,
+* but a few picoamperes into the held nodes put the sampling phase's .op common mode 5 mV away
+* from the transient's, so they drop to 10 MOhm for .op, .ac and .noise.
+foreach tie yp yn sense sip sin sdpp sdnp brp bop bon
+  alter rfix{$tie} = 1e7
+end
+foreach n $boosted_load
+  alter rfix_{$n} = 1e7
 end
 let iqp_tran = i(viqp)[last]
 let iqn_tran = i(viqn)[last]

@@ -17,18 +17,20 @@ The loop is the Boser-Wooley form with two delaying integrators and all four coe
 
 | cell | file | ports |
 |---|---|---|
-| opamp | cells/opamp.sp | inp inn outp outn cmc vbp vrep vren p1 p2 vdd vss |
-| cmfb | cells/cmfb.sp | outp outn cmc vrefp vrefn vbd icm p1 p1b p2 p2b vdd vss |
+| opamp | cells/opamp.sp | inp inn outp outn cmc vbp vrep vren p1 p2 vddp vddn vdd vss |
+| cmfb | cells/cmfb.sp | senp senn cmc vrefp vrefn vbd p1 p1b p2 p2b vdd vss |
 | bias | cells/bias.sp | ibias vbp vrep vren vbd icm1 icm2 vdd vss |
-| bootswitch | cells/bootswitch.sp | a b on vdd vss |
+| bootswitch (drawn) | cells/bootswitch.sp | a b on vdd vss |
 | comparator | cells/comparator.sp | inp inn clk q qb vdd vss |
 | phases | cells/phases.sp | clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss |
 | dac_driver | cells/dac_driver.sp | q qb p2d d1 d1b d0 d0b vdd vss |
-| amp (level) | cells/amp.sp | inp inn outp outn vbp vrep vren vbd icm vrefp vrefn p1 p1b p2 p2b vdd vss |
+| amp (drawn) | cells/amp.sp | inp inn outp outn senp senn vddp vddn vbp vrep vren vbd icm vrefp vrefn p1 p1b p2 p2b vdd vss |
 | int_network, integrator (level) | cells/integrator.sp | integrator: inp inn outp outn vrefp vrefn p1 p1b p1d p2 p2b d1 d0 vbp vrep vren vbd icm vdd vss |
 | modulator (level) | cells/modulator.sp | inp inn vrefp vrefn ibias clk bit vdd vss |
 
 The ibias pin takes 10 uA into a diode-connected nfet. The bit is high when the input is positive (inp above inn).
+
+The amp brings out the CMFB's sense inputs (senp, senn) and the sources of the output PMOS of each side (vddp, vddn) as pins of their own. The integrator joins them to the outputs and to vdd. A bench can then break every common-mode loop between the driven outputs and all that they drive, and read each output stage's quiescent current through a 0 V source, on the extracted amp as on its schematic. The cmc node takes the bias cell's CMFB current directly.
 
 ## Results
 
