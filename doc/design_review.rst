@@ -150,3 +150,107 @@ A second reading of the plan against the specification gave the case below.
        the common mode settles near 0.55 V and moves with signal.
      - The CMFB switches that touch an output or vrefp are ``bootswitch`` cells.
      - ``cm_startup`` row, and the held-output common-mode run at slow_cold
+
+Review of the first circuit
+---------------------------
+
+The first circuit met every locked transistor row on its schematic at three corners. It was
+reviewed again from its netlists, benches and waveforms, with short runs where a case needed a
+figure, and the review of the changes that followed added R22 to R25. Runs named below are
+``signoff sim signoff/modulator.toml BENCH --corner C`` on the extracted amp and bootswitch
+after the noise sizing, unless a row says otherwise. The CI figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 17
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R16
+     - medium
+     - Stability was shown for one loop of four. In p1 the first integrator has beta near 0.83
+       and drives Cs2 and the CMFB refresh caps, and the second integrator (beta 0.4, the
+       comparator as its load, its own CMFB) had no figure.
+     - One fixture (``benches/loop.sp``) holds either integrator in either phase, so four
+       decks give the differential and common-mode margins of each. The second integrator's
+       input comes from a common-mode source, and its comparator sits in reset for .op and .ac.
+       At fast_hot the first integrator gives 80.0 deg at 6.3 MHz in p2 and 76.1 deg at
+       9.0 MHz in p1 (``loop`` and ``loop_int1_p1``). The second gives 85.1 deg in p2 at
+       fast_hot and 86.9 to 88.1 deg in p1 at tt and slow_cold.
+     - ``loop``, ``loop_int1_p1``, ``loop_int2_p2``, ``loop_int2_p1`` at every corner, with
+       the project rows ``int1_p1_phase_margin`` and the like
+   * - R17
+     - medium
+     - Broken at cmc, the common-mode return ratio started at 180 deg with 47.5 dB, because the
+       path from the output common mode through Ci, the floating virtual grounds and the tail
+       has a gain above one. Its phase at crossover decided nothing.
+     - The common-mode probe now sits between the driven outputs and all that they drive, so
+       every common-mode loop passes it once (R23). The inner path alone is read with the
+       sense inputs held at their operating point (``cm_inner_gain_db``, 26.8 dB at 179 deg
+       at tt before the noise sizing, 23 to 38 dB over the four decks and three corners after it). A 20 mV kick of the output
+       common mode at the start of p2 swings back by 2.6 to 3.7 % and leaves under 1 uV after
+       440 ns at the three corners (``cm_kick``).
+     - ``cm_phase_margin`` and the project rows ``int1_p1_cm_phase_margin`` and the like;
+       ``cm_kick_overshoot``, ``cm_kick_residual``
+   * - R18
+     - medium
+     - The noise estimate was 27.6 uVrms at fast_hot against 30, with 21.5 uVrms of flicker
+       where the budget allowed 7, and 12.0 uVrms of folded white noise against 4.4. The NMOS
+       loads gave 89 % of the output noise at 1 kHz.
+     - The budget reads the kit's BSIM4 noise parameters at each corner. The loads and the
+       CMFB diode are 6/6 um (flicker down about five times, gm 0.6 of the pair's) and Cc is
+       1.87 pF, which holds fu near 6 MHz. The estimate is 17.8, 17.2 and 20.6 uVrms at tt,
+       slow_cold and fast_hot (``noise`` at 70 C). Settling at slow_cold is 0.071 mV.
+     - ``noise`` row at every corner, ``tests/test_budget.py``
+   * - R20
+     - low
+     - At slow_cold the y-side battery switches run below threshold, not with the plan's
+       0.07 V of overdrive.
+     - The start-up bench records the share of the battery error that the p1 of cycle 2
+       removes (``refresh_fraction_p`` and ``_n``) in every run, the mismatch runs included.
+       At tt it is 0.9999 on the extracted amp.
+     - ``startup`` goals under mismatch
+   * - R21
+     - low
+     - cmfb joined its icm and cmc pins through a 340 Ohm poly strap with no function, and its
+       comment claimed 0.2 V of overdrive on the vbd and sense switches (vbd is 0.616 V at
+       slow_cold, 0.13 V below threshold).
+     - The pins are merged and the strap is gone. The comment now says that these switches
+       run below threshold and only move the small charge of a refresh.
+     - LVS of the drawn amp (``signoff run signoff/amp.toml``)
+   * - R22
+     - high
+     - Extraction renumbers devices, so probes such as @m.xint.xamp.xop.xmpp1...[id] vanish on
+       the extracted amp, and the start-up and loop decks would void at every corner.
+     - The output PMOS of each side has its own source pin (vddp, vddn), joined to vdd at the
+       integrator level, and the benches read Iq through 0 V sources. Every inner net that a
+       bench ties or probes carries a label in the amp's top cell. The loop deck's .op agrees
+       with its transient within 0.1 % and 0.1 mV at fast_hot on the extracted amp.
+     - ``startup`` and ``loop`` rows on the extracted amp
+   * - R23
+     - high
+     - In the drawn amp the whole CMFB loop lies inside the cell, so no probe at cmc or at the
+       output pins can break it.
+     - The CMFB's sense inputs (senp, senn) are pins of their own, joined to the outputs at the
+       integrator level, and the probe sits between the driven outputs and everything that
+       they drive.
+     - common-mode rows of the four loop decks
+   * - R24
+     - medium
+     - A cascoded tail does not fit at slow_cold (0.35 V of VSD, VDsat near 0.16 V).
+     - No cascode. The inner path keeps a gain above one, which is recorded, and the CMFB loop
+       loop through all paths has 72 to 83 dB, more than 30 dB above it.
+     - ``cm_inner_gain_db``, ``cm_kick``
+   * - R25
+     - medium
+     - CI time did not close once the new rows, the drawn amp and the extracted transients were
+       added.
+     - A slow_cold run of the whole modulator (``signoff sim ... modulator --corner
+       slow_cold``, schematic, before the noise sizing) gave a density of 0.699219 over 256
+       cycles counted from any cycle from 16 to 160, and 0.703125 from cycle 8. The
+       whole-modulator decks now count from cycle 64. The untrimmed offset comes from the
+       start-up bench's own mismatch runs, with the DAC alternating for 32 cycles after 150 us.
+     - README, CPU time of each bench
