@@ -211,7 +211,10 @@ after the noise sizing, unless a row says otherwise. The CI figures are in the R
        0.07 V of overdrive.
      - The start-up bench records the share of the battery error that the p1 of cycle 2
        removes (``refresh_fraction_p`` and ``_n``) in every run, the mismatch runs included.
-       At tt it is 0.9999 on the extracted amp.
+       At slow_cold, over 10 mismatch samples, it is 0.965 to 0.99999 on the extracted amp
+       (``startup --corner slow_cold --samples 10``), so each p1 removes at least 96 % of the
+       difference between Cb and Ca. The size comment of the y-side switches now says that they run
+       below threshold there.
      - ``startup`` goals under mismatch
    * - R21
      - low
