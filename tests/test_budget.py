@@ -189,7 +189,8 @@ def test_budget_predicts_the_noise_deck(corner):
 
 
 def test_load_headroom_against_slow_cold():
-    # loop deck's .op at slow_cold: 6/6 loads 0.115 V, the earlier 8/2 loads 0.180 V beyond saturation
+    # vds - vdsat of the loads in a copy of the loop deck that prints each device (signoff sim at
+    # slow_cold, schematic): 0.115 V for 6/6 um, 0.180 V for the earlier 8/2 um
     design = budget.Design()
     assert budget.load_headroom(design, 6.0, 6.0) == pytest.approx(0.115, abs=0.01)
     assert budget.load_headroom(design, 8.0, 2.0) == pytest.approx(0.180, abs=0.01)

@@ -32,21 +32,21 @@ The ibias pin takes 10 uA into a diode-connected nfet. The bit is high when the 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice by `signoff run signoff/modulator.toml`, the CI run, unless the row says otherwise. The noise figure is an estimate from .noise plus sampled kT/C, as the specification asks.
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice by `signoff run signoff/modulator.toml`, the CI run, unless the row says otherwise. After the noise sizing (6/6 um loads, 1.87 pF Miller cap) the loop, noise, start-up and held-output rows were rerun one corner at a time with `signoff sim`, the settling row at slow_cold only and the whole modulator at tt only, which gave the same density and power as before. The other figures are from the earlier CI run. The noise figure is an estimate from .noise plus sampled kT/C, as the specification asks.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| op-amp DC gain, loaded by int1 (loop) | at least 54 dB | 81.5 | 80.3 | 79.6 |
-| differential phase margin, int1 in p2 (loop) | at least 60 deg | 80.3 | 83.9 | 76.9 |
-| common-mode phase margin (loop) | at least 45 deg | 80.8 | 83.2 | 77.7 |
-| loop unity-gain frequency (loop, project row) | at least 5 MHz | 9.42 | 8.87 | 9.57 |
+| op-amp DC gain, loaded by int1 (loop) | at least 54 dB | 86.4 | 82.5 | 83.2 |
+| differential phase margin, int1 in p2 (loop) | at least 60 deg | 85.5 | 88.7 | 82.1 |
+| common-mode phase margin (loop) | at least 45 deg | 73.5 | 76.0 | 70.5 |
+| loop unity-gain frequency (loop, project row) | at least 5 MHz | 6.61 | 6.23 | 6.74 |
 | settling error of a 0.4 V step at 440 ns (settling) | at most 0.5 mV | 0.049 | 0.060 | 0.054 |
-| input-referred noise at 70 C, estimate (noise) | at most 30 uVrms | 25.1 | 24.4 | 27.6 |
+| input-referred noise at 70 C, estimate (noise) | at most 30 uVrms | 17.8 | 17.2 | 20.6 |
 | output-stage Iq over 15 uA, positive side (startup) | 0.75 to 1.25 | 0.965 | 0.927 | 1.003 |
 | output-stage Iq over 15 uA, negative side (startup) | 0.75 to 1.25 | 0.968 | 0.929 | 1.005 |
 | Iq ratio under mismatch, 10 seeds a corner, both sides (startup) | 0.75 to 1.25 | 0.825 to 1.073 over all 30 runs | | |
-| output common-mode error at 150 us (startup) | at most 25 mV | 3.2 | 6.6 | 1.2 |
-| CM error, outputs held 0.42 to 0.50 V apart, positive / negative (cm_held, project rows) | at most 25 mV | 3.2 / 3.2 | 7.9 / 5.8 | 1.2 / 1.3 |
+| output common-mode error at 150 us (startup) | at most 25 mV | 1.8 | 2.2 | 0.7 |
+| CM error, outputs held 0.42 to 0.50 V apart, positive / negative (cm_held, project rows) | at most 25 mV | 1.8 / 1.8 | 3.5 / 1.3 | 0.66 / 0.62 |
 | ones density, 0.2 V DC, 256 cycles (modulator) | 0.685 to 0.715 | 0.6992 | 0.6992 | 0.6992 |
 | total power at 1.5 V (modulator; 189.6 and 233.0 uW at the other corners' supplies) | at most 600 uW (stretch 300) | 210.8 | | |
 | 4 kHz amplitude ratio at -6 dBFS, 256 cycles (tone) | 0.98 to 1.02 | 1.0000 | | |
@@ -55,7 +55,19 @@ Every figure below is from the schematic (no layout is drawn yet), simulated in 
 | bootswitch and vrefn switch settling to 0.5 mV (switch, project row) | at most 20 ns | 13.5 | 16.8 | 11.3 |
 | worst voltage across two terminals of a bootswitch device (switch, project row) | at most 1.8 V | 1.53 | 1.44 | 1.61 |
 
-The noise estimate at 70 C splits as follows (uVrms, noise bench at tt): kT/C of int1 12.2, op-amp flicker 18.8, op-amp white folded over fu 11.3, int2 1.6. Flicker of the small NMOS loads dominates, and it is the first thing to enlarge when noise margin is needed. The .noise density already contains the 100 Ohm reference resistors and the bias cell, because they are in the analysed circuit. The second integrator's density is taken as the first's, since it is the same op-amp cell, and its fu is scaled by its feedback factor.
+The noise estimate at 70 C splits as follows, in uVrms (`signoff sim signoff/modulator.toml noise --corner C`, schematic, after the noise sizing). The error budget's figure (`make budget`) stands in brackets.
+
+| term | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| kT/C of int1 | 12.2 (12.2) | 12.2 (12.2) | 12.2 (12.2) |
+| op-amp flicker, with the off top-plate switch | 10.2 (9.9) | 9.5 (9.4) | 14.3 (14.2) |
+| op-amp white, folded over fu | 8.0 (7.8) | 7.5 (7.4) | 8.5 (8.4) |
+| int2 | 1.3 (1.3) | 1.3 (1.3) | 1.4 (1.4) |
+| total | 17.8 (17.6) | 17.2 (17.1) | 20.6 (20.6) |
+
+Within the flicker term the 6/6 um NMOS loads give about 8 uV and the input pair about 5 uV at every corner. The rest is the p1 top-plate switch, which is off in p2 between the virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so it reads as a 1/f^2 density at the input: about 10 uV at fast_hot, where it leaks most, 2.7 uV at tt and 0.7 uV at slow_cold. In the circuit each p1 clears that charge, and without it fast_hot would read about 18 uV. The .noise density already contains the 100 Ohm reference resistors and the bias cell, because they are in the analysed circuit. The second integrator's density is taken as the first's, since it is the same op-amp cell, and its fu is scaled by its feedback factor.
+
+The budget reads the kit's BSIM4 noise parameters (NOIA to NOIC, EF, LINTNOI, RNOIA, RNOIB and the oxide and doping they need) from the tt, ss and ff sections of the combined models, together with each corner's length and MIM terms. The process corners change none of the noise parameters, so the corners differ mainly through fu, the MIM corner and the off switch. The loop probe sits on the network side of the pair's gate capacitance, so the deck refers op-amp noise through (Ci + Cs + Cgate)/(Ci + Cs), about 1.15 in amplitude. A wider pair would add gate capacitance for little more gm in weak inversion, so it stays at 4 x 25/1 um.
 
 In the loop bench the .op after the start-up transient agrees with the transient within 1.5 % on Iq and 3 mV on the output common mode at every corner. Broken at cmc, the common-mode loop still contains a weak positive path through Ci, the virtual grounds and the pair's tail, so its loop gain starts at 180 degrees. The margin is read at the crossover, where the CMFB path dominates.
 

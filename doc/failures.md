@@ -7,6 +7,7 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **CMFB diode too small.** The cmc diode was one load unit while each side's loads are two, so it carried 4 uA and the stealer had to take 6 uA. The output common mode sat 58 mV high at tt. The diode is now two units (8 uA), with 2 uA in the stealer, and the error is about 3 mV.
 - **GBW at its floor at slow_cold.** With Cc = 1.5 pF the GBW was 12.5 MHz at slow_cold, where the MIM is high, against the 12 MHz floor. Cc is now 1.3 pF (three units of 0.43 pF), for 14 to 15.5 MHz, and the slew is still about 5 V/us a side from 8 uA.
 - **Shorted nulling resistor is no planted fault.** With Rz shorted the right-half-plane zero sits near 100 MHz and the phase margin only falls from 81 to 65 degrees, which still meets the row. The planted op-amp fault is a Miller unit drawn at 8.5 um instead of 14.5 um (54 and 51 degrees at tt and fast_hot).
+- **Noise budget and circuit apart.** The budget allowed about 7 uV for pair and load flicker and 4.4 uV of folded white noise, while the noise deck read 21.5 and 12.0 uV at fast_hot (27.6 uV in all). The budget bounded the loads with a weak-inversion 1/(WL) flicker term and gave them a classical channel noise at a fraction of the pair's gm. The 8/2 um loads in fact ran in weak inversion with the same gm as the pair, and the kit's holistic channel noise (RNOIA, RNOIB) gives them about three times the classical figure. The budget now evaluates the kit's own BSIM4 flicker and channel-noise equations per corner and agrees with the noise deck within 3 %. From it the loads went to 6/6 um, which cuts their flicker five times and their gm to 0.6 of the pair's, and Cc went to 1.87 pF for the white term. The estimate is now 17.8, 17.2 and 20.6 uV at tt, slow_cold and fast_hot.
 
 ## Switches, comparator and phases
 
@@ -26,6 +27,9 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Comparator flipped by the solver at fast_hot.** In one cycle of the 0.2 V run the regenerated latch jumped to its other state in a single 0.4 ns step at the falling clock edge, while p1 was still high, and the bit changed in the middle of its cycle, which the density measurement refused. Near a small input the latch's decision also came out wrong with steps of 0.5 ns or more at the default reltol of 1e-3. Breakpoints every 0.5 ns after each rising edge did not cure it. The whole-modulator decks now run at reltol 1e-4. At tt that gave the same density (0.69922) and power as the default, and each whole-modulator run takes 17 to 19 minutes in CI.
 - **Settling deck too slow at reltol 1e-5 and trtol 1.** The deck took 18 CPU minutes at tt. It now runs at reltol 1e-4 and vntol 1e-7 with the default trtol, and the measured window still has its 0.5 ns step clamp. Halving reltol moves the figure by 0.0001 mV, against the 0.05 mV allowed.
 - **Stretched phase spoiled by the decision source.** The bench's q kept toggling after the clock was stretched, so d1 and d0 swapped in the middle of the measured phase and the outputs moved by 0.5 V. The q source now stops after cycle 149.
+- **Off top-plate switch read as flicker.** In p2 the p1 top-plate switch is off between a virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so the deck reads a 1/f^2 density at the input and counts it in the flicker term: about 10 uV at fast_hot, 2.7 uV at tt and 0.7 uV at slow_cold. In the circuit each p1 clears that charge, and it adds well under 0.1 uV. The budget carries it as a term of its own until the loop deck refers a current at the virtual ground through the integrator's charge gain instead of the probe.
+- **CM error under 1 mV taken for a lost prefix.** With the 6/6 loads the start-up deck's common-mode error is 0.69 mV at fast_hot, and the sign-off command judged the row as not measured, since the figure is far under its 25 mV limit. The start-up and held-output benches now list these figures in as_printed (0.66 and 0.62 mV in the held-output deck).
+- **Closed bootswitch found off by .op.** Widening the bias cell's 4/2 mirror units to 8/2, so that the vbp sinks would have 0.1 V beyond saturation at slow_cold instead of 0.084 V, changed nothing in the first integrator's network. Yet the loop deck's .op at fast_hot then found the vrefp DAC bootswitch (xsdpp) with 0.22 V of VGS instead of 0.83 V, with the same tie on its boosted node. Its channel noise added about 10 uV in band, and the differential margin read 95 instead of 82 degrees. The fixture ties only the boosted node's offset from the bottom plate, so the switch's gate can settle at a second operating point. The mirror change was taken back, and the vbp sinks' headroom at slow_cold stays short until the fixture also holds that gate.
 
 ## Measurement code
 
