@@ -23,11 +23,12 @@ xmin3 xn inn tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58
 xmin4 xn inn tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * NMOS LOADS, 2 UNITS A SIDE
-* Same unit as the cmfb diode, moderate inversion, vdsat under 0.1 V for x = 0.26 V
-xmlp1 xp cmc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlp2 xp cmc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmln1 xn cmc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmln2 xn cmc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Same unit as the cmfb diode. L = 6 um sets their flicker and brings their gm down to 0.6 of
+* the pair's, and vdsat is 0.15 V against x = 0.27 V at slow_cold.
+xmlp1 xp cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmlp2 xp cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln1 xn cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln2 xn cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * OUTPUT STAGE, 3 UNITS A DEVICE, REPLICA IN BIAS IS ONE UNIT AT 5 UA
 * The PMOS sources have their own pins so that a bench reads Iq through a 0 V source.
@@ -53,8 +54,9 @@ xcbn yn xn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcan cap_bn cap_an sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * BATTERY SWITCHES
-* Plain nfets with the gate at a phase, no doubler. The y side runs near threshold at
-* slow_cold and only has to replace leakage once the battery is charged.
+* Plain nfets with the gate at a phase, no doubler. At slow_cold the y side has VGS 0.77 V,
+* 0.14 to 0.18 V below threshold, and one p1 still removes at least 96 % of the difference
+* between Ca and Cb. Once the battery is charged it only replaces leakage and injection.
 * Switches are twice the minimum width so that the y-side dummy can be exactly half.
 xsap1 cap_ap p2 vrep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsbp1 cap_bp p2 vren vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -70,38 +72,14 @@ xsbn2 cap_bn p1 yn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 xdyp yp p2 yp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdyn yn p2 yn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* MILLER COMPENSATION, 3 UNITS OF 0.44 PF AND RZ
-* 1.3 pF puts GBW near 15 MHz at every corner and still slews 5 V/us from 8 uA
+* MILLER COMPENSATION, 3 UNITS OF 0.62 PF AND RZ
+* 1.87 pF holds fu to 6.2 to 6.7 MHz, which bounds the folded white noise, and slews 4.3 V/us from 8 uA
 xrzp xp mp vss sky130_fd_pr__res_high_po w=1.41 l=15
-xccp1 mp outp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-xccp2 mp outp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-xccp3 mp outp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xccp1 mp outp sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xccp2 mp outp sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xccp3 mp outp sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 xrzn xn mn vss sky130_fd_pr__res_high_po w=1.41 l=15
-xccn1 mn outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-xccn2 mn outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-xccn3 mn outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-
-* WIRE LOAD
-* Bottom plates carry about 5 % of their MIM.
-cw_inp inp vss 10f
-cw_inn inn vss 10f
-cw_tail tail vss 15f
-cw_xp xp vss 50f
-cw_xn xn vss 50f
-cw_yp yp vss 5f
-cw_yn yn vss 5f
-cw_cap_ap cap_ap vss 30f
-cw_cap_bp cap_bp vss 5f
-cw_cap_an cap_an vss 30f
-cw_cap_bn cap_bn vss 5f
-cw_mp mp vss 10f
-cw_mn mn vss 10f
-cw_outp outp vss 90f
-cw_outn outn vss 90f
-cw_cmc cmc vss 10f
-cw_vbp vbp vss 10f
-cw_vrep vrep vss 10f
-cw_vren vren vss 10f
-cw_p1 p1 vss 10f
-cw_p2 p2 vss 10f
+xccn1 mn outn sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xccn2 mn outn sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xccn3 mn outn sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 .ends opamp

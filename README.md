@@ -17,38 +17,40 @@ The loop is the Boser-Wooley form with two delaying integrators and all four coe
 
 | cell | file | ports |
 |---|---|---|
-| opamp | cells/opamp.sp | inp inn outp outn cmc vbp vrep vren p1 p2 vdd vss |
-| cmfb | cells/cmfb.sp | outp outn cmc vrefp vrefn vbd icm p1 p1b p2 p2b vdd vss |
+| opamp | cells/opamp.sp | inp inn outp outn cmc vbp vrep vren p1 p2 vddp vddn vdd vss |
+| cmfb | cells/cmfb.sp | senp senn cmc vrefp vrefn vbd p1 p1b p2 p2b vdd vss |
 | bias | cells/bias.sp | ibias vbp vrep vren vbd icm1 icm2 vdd vss |
-| bootswitch | cells/bootswitch.sp | a b on vdd vss |
+| bootswitch (drawn) | cells/bootswitch.sp | a b on vdd vss |
 | comparator | cells/comparator.sp | inp inn clk q qb vdd vss |
 | phases | cells/phases.sp | clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss |
 | dac_driver | cells/dac_driver.sp | q qb p2d d1 d1b d0 d0b vdd vss |
-| amp (level) | cells/amp.sp | inp inn outp outn vbp vrep vren vbd icm vrefp vrefn p1 p1b p2 p2b vdd vss |
+| amp (drawn) | cells/amp.sp | inp inn outp outn senp senn vddp vddn vbp vrep vren vbd icm vrefp vrefn p1 p1b p2 p2b vdd vss |
 | int_network, integrator (level) | cells/integrator.sp | integrator: inp inn outp outn vrefp vrefn p1 p1b p1d p2 p2b d1 d0 vbp vrep vren vbd icm vdd vss |
 | modulator (level) | cells/modulator.sp | inp inn vrefp vrefn ibias clk bit vdd vss |
 
 The ibias pin takes 10 uA into a diode-connected nfet. The bit is high when the input is positive (inp above inn).
 
+The amp brings out the CMFB's sense inputs (senp, senn) and the sources of the output PMOS of each side (vddp, vddn) as pins of their own. The integrator joins them to the outputs and to vdd. A bench can then break every common-mode loop between the driven outputs and all that they drive, and read each output stage's quiescent current through a 0 V source, on the extracted amp as on its schematic. The cmc node takes the bias cell's CMFB current directly.
+
 The comparator is clocked by strobe, a copy of p1 taken ahead of p1's delay chain and gate, so it rises 2.4 to 4.7 ns before p1. The comparator has then decided before p1 connects the second integrator's CMFB refresh caps to its outputs. Its outputs pass through two long-channel inverters, which keep the bit changing at least 5 ns after clk rises.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice by `signoff run signoff/modulator.toml`, the CI run, unless the row says otherwise. The noise figure is an estimate from .noise plus sampled kT/C, as the specification asks.
+Every figure below is from the schematic, simulated in ngspice by `signoff run signoff/modulator.toml`, the CI run, unless the row says otherwise. The noise figure is an estimate from .noise plus sampled kT/C, as the specification asks.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| op-amp DC gain, loaded by int1 (loop) | at least 54 dB | 81.5 | 80.3 | 79.6 |
-| differential phase margin, int1 in p2 (loop) | at least 60 deg | 80.3 | 83.9 | 76.9 |
-| common-mode phase margin (loop) | at least 45 deg | 80.8 | 83.2 | 77.7 |
-| loop unity-gain frequency (loop, project row) | at least 5 MHz | 9.42 | 8.87 | 9.57 |
+| op-amp DC gain, loaded by int1 (loop) | at least 54 dB | 86.4 | 82.5 | 83.2 |
+| differential phase margin, int1 in p2 (loop) | at least 60 deg | 85.5 | 88.7 | 82.1 |
+| common-mode phase margin (loop) | at least 45 deg | 73.5 | 76.0 | 70.5 |
+| loop unity-gain frequency (loop, project row) | at least 5 MHz | 6.61 | 6.23 | 6.74 |
 | settling error of a 0.4 V step at 440 ns (settling) | at most 0.5 mV | 0.049 | 0.060 | 0.054 |
-| input-referred noise at 70 C, estimate (noise) | at most 30 uVrms | 25.1 | 24.4 | 27.6 |
+| input-referred noise at 70 C, estimate (noise) | at most 30 uVrms | 17.8 | 17.2 | 20.6 |
 | output-stage Iq over 15 uA, positive side (startup) | 0.75 to 1.25 | 0.965 | 0.927 | 1.003 |
 | output-stage Iq over 15 uA, negative side (startup) | 0.75 to 1.25 | 0.968 | 0.929 | 1.005 |
 | Iq ratio under mismatch, 10 seeds a corner, both sides (startup) | 0.75 to 1.25 | 0.825 to 1.073 over all 30 runs | | |
-| output common-mode error at 150 us (startup) | at most 25 mV | 3.2 | 6.6 | 1.2 |
-| CM error, outputs held 0.42 to 0.50 V apart, positive / negative (cm_held, project rows) | at most 25 mV | 3.2 / 3.2 | 7.9 / 5.8 | 1.2 / 1.3 |
+| output common-mode error at 150 us (startup) | at most 25 mV | 1.8 | 2.2 | 0.7 |
+| CM error, outputs held 0.42 to 0.50 V apart, positive / negative (cm_held, project rows) | at most 25 mV | 1.8 / 1.8 | 3.5 / 1.3 | 0.66 / 0.62 |
 | ones density, 0.2 V DC, 256 cycles (modulator) | 0.685 to 0.715 | 0.6992 | 0.6992 | 0.6992 |
 | total power at 1.5 V (modulator; 189.6 and 233.0 uW at the other corners' supplies) | at most 600 uW (stretch 300) | 210.8 | | |
 | 4 kHz amplitude ratio at -6 dBFS, 256 cycles (tone) | 0.98 to 1.02 | 1.0000 | | |
@@ -69,7 +71,19 @@ Every figure below is from the schematic (no layout is drawn yet), simulated in 
 | lowest output with the step within 0.35 % of mid-scale, positive / negative (slew, project rows) | at most 0.35 V | 0.089 / 0.087 | 0.251 / 0.158 | 0.053 / 0.096 |
 | highest output with the step within 0.35 % of mid-scale, positive / negative (slew, project rows) | at least 1.15 V | 1.382 / 1.405 | 1.272 / 1.199 | 1.439 / 1.425 |
 
-The noise estimate at 70 C splits as follows (uVrms, noise bench at tt): kT/C of int1 12.2, op-amp flicker 18.8, op-amp white folded over fu 11.3, int2 1.6. Flicker of the small NMOS loads dominates, and it is the first thing to enlarge when noise margin is needed. The .noise density already contains the 100 Ohm reference resistors and the bias cell, because they are in the analysed circuit. The second integrator's density is taken as the first's, since it is the same op-amp cell, and its fu is scaled by its feedback factor.
+The noise estimate at 70 C splits as follows, in uVrms (`signoff sim signoff/modulator.toml noise --corner C`, schematic, after the noise sizing). The error budget's figure (`make budget`) stands in brackets.
+
+| term | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| kT/C of int1 | 12.2 (12.2) | 12.2 (12.2) | 12.2 (12.2) |
+| op-amp flicker, with the off top-plate switch | 10.2 (9.9) | 9.5 (9.4) | 14.3 (14.2) |
+| op-amp white, folded over fu | 8.0 (7.8) | 7.5 (7.4) | 8.5 (8.4) |
+| int2 | 1.3 (1.3) | 1.3 (1.3) | 1.4 (1.4) |
+| total | 17.8 (17.6) | 17.2 (17.1) | 20.6 (20.6) |
+
+Within the flicker term the 6/6 um NMOS loads give about 8 uV and the input pair about 5 uV at every corner. The rest is the p1 top-plate switch, which is off in p2 between the virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so it reads as a 1/f^2 density at the input: about 10 uV at fast_hot, where it leaks most, 2.7 uV at tt and 0.7 uV at slow_cold. In the circuit each p1 clears that charge, and without it fast_hot would read about 18 uV. The .noise density already contains the 100 Ohm reference resistors and the bias cell, because they are in the analysed circuit. The second integrator's density is taken as the first's, since it is the same op-amp cell, and its fu is scaled by its feedback factor.
+
+The budget reads the kit's BSIM4 noise parameters (NOIA to NOIC, EF, LINTNOI, RNOIA, RNOIB and the oxide and doping they need) from the tt, ss and ff sections of the combined models, together with each corner's length and MIM terms. The process corners change none of the noise parameters, so the corners differ mainly through fu, the MIM corner and the off switch. The loop probe sits on the network side of the pair's gate capacitance, so the deck refers op-amp noise through (Ci + Cs + Cgate)/(Ci + Cs), about 1.15 in amplitude. A wider pair would add gate capacitance for little more gm in weak inversion, so it stays at 4 x 25/1 um.
 
 In the loop bench the .op after the start-up transient agrees with the transient within 1.5 % on Iq and 3 mV on the output common mode at every corner. Broken at cmc, the common-mode loop still contains a weak positive path through Ci, the virtual grounds and the pair's tail, so its loop gain starts at 180 degrees. The margin is read at the crossover, where the CMFB path dominates.
 
@@ -122,6 +136,40 @@ Wall seconds of each bench in the CI run on a clean clone, with up to eight runs
 
 The benches added since were timed alone with `signoff sim`, one thread, on the shared machine: comparator 22 s a run, phases 11 s, switch 12 s, dac_driver 3 s and slew 130 s. With 33 runs each for the first four (30 of them under mismatch) and three for slew, they add about 32 CPU minutes to CI. The kick bench (90 s a run) has no rows and is run by hand.
 
+## Layout
+
+The amp (one op-amp with its battery and its CMFB) is drawn by layout/amp.py, a klayout.db script, and `make layout` writes build/layout/amp.gds and build/layout/bootswitch.gds. The script draws every device itself from the kit's layers and rules. Devices sit in rows inside their guard rings, and every net runs as a horizontal met2 trunk in the channel between two rows. Source and drain stripes rise to the channel above on met1, gates and capacitor plates drop to the channel below on met3 or met4, and a met1 riser at the left joins the trunks of a net that reaches several channels.
+
+- The input pair sits in its own n-well tied to tail, in two rows of ABBA and BAAB with a shorted dummy at each end.
+- The three output NMOS units of both sides share their sources in one diffusion in the order A B B A A B. The PMOS units alternate between the sides.
+- The Miller units are placed in the order A B B A A B, the battery caps mirrored about the centre, and the sense caps in A B B A between the two refresh caps.
+- The bootswitch's nfets with their body on bottom sit in a p-well isolated by deep n-well, whose n-well ring is tied to vdd. Its two pfets with their body on top have their own n-well. The amp places the bootswitch cell three times.
+
+`signoff run signoff/amp.toml --only drc,lvs` finds no DRC error in KLayout's kit deck or in Magic's full rules, and netgen matches both cells. It gives an area of 30126 um2 for the amp and 1708.4 um2 for the bootswitch. The planted fault tests/faults/pair_finger.patch wires one pair finger to the other input, and LVS catches it. Magic extracts the nulling resistors as sky130_fd_pr__res_high_po_1p41, the kit's wrapper of res_high_po at w = 1.41 um.
+
+The loop bench (benches/int1_p2.sp) runs on the extracted amp in `signoff sim signoff/amp.toml loop --corner CORNER`, and the last column below adds `--schematic`. The bias cell and the integrator's network are still simulated from their schematics.
+
+| figure (loop bench) | tt | slow_cold | fast_hot | tt, schematic |
+|---|---|---|---|---|
+| DC gain, dB | 81.51 | 80.25 | 79.58 | 81.54 |
+| loop unity-gain frequency, MHz | 8.63 | 8.39 | 8.78 | 9.50 |
+| differential phase margin, deg | 91.9 | 81.6 | 74.8 | 82.2 |
+| common-mode phase margin, deg | 87.3 | 83.2 | 79.0 | 82.3 |
+| output-stage Iq, positive side, uA (.op) | 14.00 | 13.36 | 14.55 | 14.01 |
+
+Benches probe the amp's inner nets by their schematic names, and the top cell carries a label on each of them. The extracted netlist names them with underscores.
+
+| label in the top cell | net in build/extracted/amp.spice |
+|---|---|
+| xop/xp, xop/xn | xop_xp, xop_xn |
+| xop/yp, xop/yn | xop_yp, xop_yn |
+| xcm/sense | xcm_sense |
+| xcm/xbrp/top, xcm/xbrp/bottom | xcm_xbrp_top, xcm_xbrp_bottom |
+
+The port p2b reaches no device of the cmfb, so it is labelled on a met2 pad of its own. `klayout -zz -r layout/plot.py` draws doc/amp_layout.png from the GDS.
+
+![amp layout](doc/amp_layout.png)
+
 ## Set-up
 
 The project needs ngspice, Python 3 with numpy and pytest, and the sign-off command `signoff`, which is installed on this machine. `signoff` runs the benches at the corners of the specification and judges every figure. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -140,6 +188,7 @@ make test           # the measurement and budget tests (pytest)
 | path | contents |
 |---|---|
 | cells/ | the transistor-level cells and the levels above them |
+| layout/ | the klayout.db script of the amp and bootswitch, and the layout plot |
 | benches/ | ngspice decks and their post scripts |
 | measure/ | density, tone and noise measurements used by the benches |
 | model/ | the error budget |

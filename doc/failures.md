@@ -9,6 +9,7 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Slew below 4 V/us at tt and slow_cold.** In the slew bench (`signoff sim signoff/modulator.toml slew`, schematic) a 0.25 V full-scale step of the first integrator takes 20 % to 80 % at 3.92 and 3.86 V/us (positive and negative output) at tt and 3.48 V/us at slow_cold, against 4 V/us, and at 4.5 V/us at fast_hot. When p2 closes, the bottom-plate step couples through Cs into the virtual grounds (one is pulled to -0.24 V at tt) and through Ci to the outputs, which first jump 0.10 to 0.16 V the wrong way. Each side must then travel that far again, while the first stage gives only its 8 uA into Cc. The integrator still settles to 0.05 mV at 440 ns. The rows are not eased and stay open until the op-amp or the switch timing is reworked.
 - **Slew read short through a phase-edge glitch.** The first slew measurement took the first passage through the 20 % level, which at tt was a 1 ns glitch at the p2 edge, and gave 3.41 V/us. The step is now timed from the last passage through 20 %.
 - **Shorted nulling resistor is no planted fault.** With Rz shorted the right-half-plane zero sits near 100 MHz and the phase margin only falls from 81 to 65 degrees, which still meets the row. The planted op-amp fault is a Miller unit drawn at 8.5 um instead of 14.5 um (54 and 51 degrees at tt and fast_hot).
+- **Noise budget and circuit apart.** The budget allowed about 7 uV for pair and load flicker and 4.4 uV of folded white noise, while the noise deck read 21.5 and 12.0 uV at fast_hot (27.6 uV in all). The budget bounded the loads with a weak-inversion 1/(WL) flicker term and gave them a classical channel noise at a fraction of the pair's gm. The 8/2 um loads in fact ran in weak inversion with the same gm as the pair, and the kit's holistic channel noise (RNOIA, RNOIB) gives them about three times the classical figure. The budget now evaluates the kit's own BSIM4 flicker and channel-noise equations per corner and agrees with the noise deck within 3 %. From it the loads went to 6/6 um, which cuts their flicker five times and their gm to 0.6 of the pair's, and Cc went to 1.87 pF for the white term. The estimate is now 17.8, 17.2 and 20.6 uV at tt, slow_cold and fast_hot.
 
 ## Switches, comparator and phases
 
@@ -25,6 +26,7 @@ Each entry is a failure met while the design was built, with its cause and its f
 ## Benches
 
 - **Small-signal fixture pulled off its bias by leakage.** The plan tied every floating node through 1 TOhm to a source at its transient value. About 0.45 pA of junction leakage on the battery node y and the CMFB sense node then moved them by 0.45 V, Iq fell to 0.2 nA and both outputs went to the rail in .op. The virtual grounds keep their 1 TOhm ties. The nodes that hang on a capacitor from a driven node (y on Cb from x, sense on its caps from the output common mode, a closed bootswitch's boosted node from its bottom plate) are tied through 1 GOhm to a source that holds their transient offset from that node, so the ties carry the leakage without shifting the bias and follow the driving node in .ac. The .op now agrees with the transient within 1.5 % on Iq and 3 mV on the output common mode.
+- **Sampling-phase fixture off by 5 mV.** Held in p1, the .op's output common mode sat 4.6 to 5.5 mV above the transient's at the three corners, against the deck's 5 mV check, while the integration phase agreed within 3 mV. A few picoamperes into the held nodes through their 1 GOhm ties account for it. The ties now stay at 1 GOhm in the transient and drop to 10 MOhm before .op, and both phases agree within 0.1 mV and 0.1 % at fast_hot. A first try at 10 MOhm from the start drained the battery in the transient and moved Iq by 10 %.
 - **Supply at 0 V in .op.** The board sources were PWL ramps only, so .op after the start-up transient saw their time-zero value and every node sat at 0 V. Each board source now has a dc value equal to its final value.
 - **Common-mode loop phase starts at 180 degrees.** Broken at cmc, the CM loop still contains a weak positive path from the output common mode through Ci, the virtual grounds and the pair's tail. Its gain exceeds one, so the loop gain read at the break starts at 180 degrees instead of 0. The margin is read at the crossover, where the CMFB path dominates, and the start-up and held-output transients show the closed loop settling.
 
@@ -34,9 +36,19 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Options lost on reset.** The comparator bench's second pass decided at random over a 3 mV band, because `reset` after `alterparam` drops options set in .control and the pass ran at the default reltol. The deck sets reltol with `.options` and sets it again after each reset.
 - **Phases bench input smaller than the offset.** The first phases bench gave the comparator plus and minus 20 mV, and in 4 of 30 mismatch runs the bit stopped changing. It now gets 100 mV, 14 sigma of the offset.
 - **Stretched phase spoiled by the decision source.** The bench's q kept toggling after the clock was stretched, so d1 and d0 swapped in the middle of the measured phase and the outputs moved by 0.5 V. The q source now stops after cycle 149.
+- **Off top-plate switch read as flicker.** In p2 the p1 top-plate switch is off between a virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so the deck reads a 1/f^2 density at the input and counts it in the flicker term: about 10 uV at fast_hot, 2.7 uV at tt and 0.7 uV at slow_cold. In the circuit each p1 clears that charge, and it adds well under 0.1 uV. The budget carries it as a term of its own until the loop deck refers a current at the virtual ground through the integrator's charge gain instead of the probe.
+- **CM error under 1 mV taken for a lost prefix.** With the 6/6 loads the start-up deck's common-mode error is 0.69 mV at fast_hot, and the sign-off command judged the row as not measured, since the figure is far under its 25 mV limit. The start-up and held-output benches now list these figures in as_printed (0.66 and 0.62 mV in the held-output deck).
+- **Closed bootswitch found off by .op.** Widening the bias cell's 4/2 mirror units to 8/2, so that the vbp sinks would have 0.1 V beyond saturation at slow_cold instead of 0.084 V, changed nothing in the first integrator's network. Yet the loop deck's .op at fast_hot then found the vrefp DAC bootswitch (xsdpp) with 0.22 V of VGS instead of 0.83 V, with the same tie on its boosted node. Its channel noise added about 10 uV in band, and the differential margin read 95 instead of 82 degrees. The fixture ties only the boosted node's offset from the bottom plate, so the switch's gate can settle at a second operating point. The mirror change was taken back, and the vbp sinks' headroom at slow_cold stays short until the fixture also holds that gate.
 
 ## Measurement code
 
 - **Budget printed no flicker.** A factor of 1e-12 was applied twice. It showed on the first run.
 - **A negative density passed the noise code.** Squaring hid the sign. The sign is checked before squaring.
 - **Half-period clock error invisible.** A bit read only at mid-cycle holds across the edge, so a falling edge taken for a rising one went unseen. Each bit is now also read at a quarter and three quarters of its cycle and must not change.
+
+## Layout
+
+- **Source stripe too close to the gate contact.** The mcons of a source or drain stripe were centred on its li, which starts 0.08 um below the first licon, so the met1 stripe of a 2 um device reached 0.045 um below the diffusion and came within 0.13 um of the gate contact's met1 (met1.2). The mcons now stay within the span of the licons.
+- **Small met3 landing pads.** Where a MIM's met4 strap meets its trunk, the met3 pad between via3 and via2 was 0.4 um square, under the 0.24 um2 minimum area (met3.6). It is now 0.5 um square.
+- **Resistor contact enclosure.** The mcon array at each end of a res_high_po was centred in a box that left 0.03 um of met1 at its ends on both adjacent edges (m1.5). The rows are now placed from the middle of the contact with 0.065 um of met1 beyond them, as the kit draws it.
+- **Port with no device.** The cmfb's p2b pin reaches no device, so the amp had no shape to carry its label and the match refused the layout. p2b is now labelled on a met2 pad of its own.
