@@ -10,20 +10,21 @@ first integrator, slew rate of full-scale steps and output range from a slow sta
 * Cycles 0 to 23: 0.5 V in with q high, so the outputs hold while the battery and the CMFB settle.
 * Cycles 24 to 27: -0.5 V in with q high, then 0.5 V with q low, twice. Each side steps 0.25 V
 *   and back, a full-scale input against the opposite DAC level.
-* Cycles 28 to 41: 0.3 V in, 50 mV a side a cycle, outp down into its rail.
-* Cycles 42 to 71: 0.7 V in, 50 mV a side a cycle, outp up across the whole range into the other.
+* Cycles 28 to 47: 0.3 V in, 50 mV a side a cycle, outp down into its rail from wherever the
+*   power-up left it.
+* Cycles 48 to 83: 0.7 V in, 50 mV a side a cycle, outp up across the whole range into the other.
 * The input changes in p2, while its switches are open.
 vinp_src inp_board 0 pwl(
 + 0 0 10u {vcm+0.25} {10u+23.75*period} {vcm+0.25} {10u+23.75*period+2n} {vcm-0.25}
 + {10u+24.75*period} {vcm-0.25} {10u+24.75*period+2n} {vcm+0.25} {10u+25.75*period} {vcm+0.25} {10u+25.75*period+2n} {vcm-0.25}
 + {10u+26.75*period} {vcm-0.25} {10u+26.75*period+2n} {vcm+0.25} {10u+27.75*period} {vcm+0.25} {10u+27.75*period+2n} {vcm+0.15}
-+ {10u+41.75*period} {vcm+0.15} {10u+41.75*period+2n} {vcm+0.35}
++ {10u+47.75*period} {vcm+0.15} {10u+47.75*period+2n} {vcm+0.35}
 + )
 vinn_src inn_board 0 pwl(
 + 0 0 10u {vcm-0.25} {10u+23.75*period} {vcm-0.25} {10u+23.75*period+2n} {vcm+0.25}
 + {10u+24.75*period} {vcm+0.25} {10u+24.75*period+2n} {vcm-0.25} {10u+25.75*period} {vcm-0.25} {10u+25.75*period+2n} {vcm+0.25}
 + {10u+26.75*period} {vcm+0.25} {10u+26.75*period+2n} {vcm-0.25} {10u+27.75*period} {vcm-0.25} {10u+27.75*period+2n} {vcm-0.15}
-+ {10u+41.75*period} {vcm-0.15} {10u+41.75*period+2n} {vcm-0.35}
++ {10u+47.75*period} {vcm-0.15} {10u+47.75*period+2n} {vcm-0.35}
 + )
 rinp inp_board inp 1k
 rinn inn_board inn 1k
@@ -66,7 +67,7 @@ vperiod nperiod 0 {period}
 set num_threads=1
 save v(outp) v(outn) v(vdd) v(nperiod)
 
-tran 10n 80.4u
+tran 10n 92.2u
 let period = v(nperiod)[0]
 define vmin(x, y) x + (y - x)*(y lt x)
 define vmax(x, y) x + (y - x)*(y gt x)
@@ -114,9 +115,9 @@ let limit = 0.0035
 
 * OUTP
 let best = 1
-let mid = 43
-let k = 43
-while k < 72
+let mid = 49
+let k = 49
+while k < 84
   let t_now = 10u + (k + 1)*period - 5n
   let t_prev = t_now - period
   meas tran now find v(outp) at=$&t_now
@@ -134,7 +135,7 @@ let last_error = 0
 let range_high_p = 0
 let done = 0
 let k = mid + 1
-while k < 72
+while k < 84
   if done = 0
     let t_now = 10u + (k + 1)*period - 5n
     let t_prev = t_now - period
@@ -158,7 +159,7 @@ let last_error = 0
 let range_low_p = 0
 let done = 0
 let k = mid - 1
-while k > 42
+while k > 48
   if done = 0
     let t_now = 10u + (k + 1)*period - 5n
     let t_prev = t_now - period
@@ -180,9 +181,9 @@ end
 
 * OUTN
 let best = 1
-let mid = 43
-let k = 43
-while k < 72
+let mid = 49
+let k = 49
+while k < 84
   let t_now = 10u + (k + 1)*period - 5n
   let t_prev = t_now - period
   meas tran now find v(outn) at=$&t_now
@@ -200,7 +201,7 @@ let last_error = 0
 let range_low_n = 0
 let done = 0
 let k = mid + 1
-while k < 72
+while k < 84
   if done = 0
     let t_now = 10u + (k + 1)*period - 5n
     let t_prev = t_now - period
@@ -224,7 +225,7 @@ let last_error = 0
 let range_high_n = 0
 let done = 0
 let k = mid - 1
-while k > 42
+while k > 48
   if done = 0
     let t_now = 10u + (k + 1)*period - 5n
     let t_prev = t_now - period

@@ -67,9 +67,9 @@ Every figure below is from the schematic, simulated in ngspice by `signoff run s
 | bit change after clk rises, 100 mV decisions (phases, project row) | 5 to 40 ns | 8.99 to 10.30 | 13.48 to 15.74 | 6.73 to 7.57 |
 | lower of d1 and d0, with q = qb and slow resolutions (dac_driver, project row) | at most 0.3 V | 0.000004 | 0.000015 | 0.000048 |
 | selected DAC line in the middle of p2d (dac_driver, project row) | at least 1.3 V | 1.50 | 1.40 | 1.60 |
-| slew of int1's outputs, 20 % to 80 % of a 0.25 V step, positive / negative (slew, project rows) | at least 4 V/us | 3.92 / 3.86 | 3.48 / 3.48 | 4.54 / 4.47 |
-| lowest output with the step within 0.35 % of mid-scale, positive / negative (slew, project rows) | at most 0.35 V | 0.089 / 0.087 | 0.251 / 0.158 | 0.053 / 0.096 |
-| highest output with the step within 0.35 % of mid-scale, positive / negative (slew, project rows) | at least 1.15 V | 1.382 / 1.405 | 1.272 / 1.199 | 1.439 / 1.425 |
+| slew of int1's outputs, 20 % to 80 % of a 0.25 V step, positive / negative (slew, project rows) | at least 4 V/us | 2.70 / 2.65 | 3.48 / 3.48 | 4.54 / 4.47 |
+| lowest output with the step within 0.35 % of mid-scale, positive / negative (slew, project rows) | at most 0.35 V | 0.287 / 0.085 | 0.251 / 0.158 | 0.053 / 0.096 |
+| highest output with the step within 0.35 % of mid-scale, positive / negative (slew, project rows) | at least 1.15 V | 1.404 / 1.138 | 1.272 / 1.199 | 1.439 / 1.425 |
 
 The noise estimate at 70 C splits as follows, in uVrms (`signoff sim signoff/modulator.toml noise --corner C`, schematic, after the noise sizing). The error budget's figure (`make budget`) stands in brackets.
 
@@ -91,9 +91,9 @@ The settling figure moved from 0.0539 to 0.0540 mV when reltol was halved from 1
 
 The model rows (model SNDR, its stretch, the agreement with the transistors), the decimator rows and the flow rows are not built yet and stand in `signoff/pending`.
 
-After the comparator was moved to the strobe, one run of the whole modulator (`signoff sim signoff/modulator.toml modulator --corner tt`, schematic) gave a density of 0.6992 and 210.9 uW, as before.
+The comparator, phases, dac_driver and slew rows above and the block mismatch table below come from `signoff sim signoff/modulator.toml BENCH --corner C` runs, not from the CI run. The comparator, phases and dac_driver cells are simulated from their schematics. After the comparator was moved to the strobe, one run of the whole modulator (`signoff sim signoff/modulator.toml modulator --corner tt`, schematic, before the noise sizing and counting from cycle 160) gave a density of 0.6992 and 210.9 uW, as before.
 
-The slew rows are missed at tt and slow_cold. When p2 closes, the bottom-plate step couples through Cs and Ci, so each output first jumps 0.10 to 0.16 V the wrong way, and the falling side then needs about 38 ns from 20 % to 80 % at tt. Each step is timed from the last passage through its 20 % level, so the glitch at the phase edge is left out. The output range is read from a staircase of 50 mV steps a side. Its edge is where a step differs by 0.35 % from the step at the common mode, which is 1/(A beta) for the 54 dB of the gain row at beta = 0.57.
+The slew and range figures at tt are from the extracted amp after the noise sizing (Cc 1.87 pF). Those at slow_cold and fast_hot were taken before it, on the schematic amp with Cc = 1.3 pF, where tt gave 3.92 / 3.86 V/us and a range of 0.089 to 1.405 V. The slew rows are missed at tt and slow_cold, and after the noise sizing the negative output's high edge (1.138 V) misses 1.15 V at tt. Both high and low edges that come from the bottom of the staircase moved outward when the staircase was made longer, so they may still be set by its reach. When p2 closes, the bottom-plate step couples through Cs and Ci, so each output first jumps 0.10 to 0.16 V the wrong way, and the falling side then needs about 38 ns from 20 % to 80 % at tt. Each step is timed from the last passage through its 20 % level, so the glitch at the phase edge is left out. The output range is read from a staircase of 50 mV steps a side. Its edge is where a step differs by 0.35 % from the step at the common mode, which is 1/(A beta) for the 54 dB of the gain row at beta = 0.57.
 
 The comparator's offset and hysteresis come from a ramp at 0.75 V, first at 1 mV a cycle and then at about 0.047 mV a cycle over a few mV around both flips. The hysteresis of the nominal comparator is below that resolution. The phases bench loads every phase with the modulator's wire loads and the gates of both integrators' switches.
 
@@ -111,11 +111,13 @@ Each row below holds over 10 fixed seeds at every corner (`signoff sim signoff/m
 | integration window, ns (phases) | at least 440 | 480.6 / 0.14 | 476.8 / 0.22 | 482.6 / 0.11 |
 | earliest bit change, ns (phases) | at least 5 | 8.92 / 0.07 | 13.39 / 0.12 | 6.68 / 0.05 |
 | latest bit change, ns (phases) | at most 40 | 10.23 / 0.10 | 15.63 / 0.15 | 7.52 / 0.07 |
-| switch settling, ns (switch) | at most 20 | 13.39 / 0.14 | 16.74 / 0.20 | 11.16 / 0.07 |
-| worst bootswitch device voltage, V (switch) | at most 1.8 | 1.531 / 0.007 | 1.437 / 0.007 | 1.607 / 0.001 |
+| switch settling, ns (switch, schematic bootswitch) | at most 20 | 13.39 / 0.14 | 16.74 / 0.20 | 11.16 / 0.07 |
+| switch settling, ns (switch, extracted bootswitch) | at most 20 | 283.4 / 0.0 | 284.0 / 0.07 | 14.03 / 0.11 |
+| worst bootswitch device voltage, V (switch, schematic bootswitch) | at most 1.8 | 1.531 / 0.007 | 1.437 / 0.007 | 1.607 / 0.001 |
+| worst bootswitch device voltage, V (switch, extracted bootswitch) | at most 1.8 | 1.548 / 0.011 | 1.519 / 0.018 | 1.614 / 0.006 |
 | lower of d1 and d0, mV (dac_driver) | at most 300 | 0.012 / 0.014 | 0.014 / 0.004 | 0.14 / 0.28 |
 
-The worst cases over all 30 runs: offset -18.2 to 8.2 mV, hysteresis -0.031 to 0.031 mV, non-overlap 5.42 ns, p1d and p2d delays 2.21 to 4.62 ns, window 476.4 ns, bit change 6.58 to 15.83 ns, switch settling 17.03 ns, device voltage 1.608 V, DAC overlap 0.92 mV.
+On the extracted bootswitch the switch bench settles in 283 to 284 ns at tt and slow_cold, nominal and under every seed, against 20 ns, and its worst device voltage is 1.624 V. The cause is not found yet. The worst cases over all 30 runs on the schematic bootswitch: offset -18.2 to 8.2 mV, hysteresis -0.031 to 0.031 mV, non-overlap 5.42 ns, p1d and p2d delays 2.21 to 4.62 ns, window 476.4 ns, bit change 6.58 to 15.83 ns, switch settling 17.03 ns, device voltage 1.608 V, DAC overlap 0.92 mV.
 
 ### CPU time
 
