@@ -61,9 +61,11 @@ while k < 9
 end
 
 * VREFN SWITCH SETTLING
+* The window closes before the input edge 200 ns ahead of the next on phase, where the off
+* bootswitch's a-to-b coupling (3 fF in its layout) kicks the load by about 0.5 mV.
 foreach cycle 2 3 6 7
   let ton = tstart + $cycle*period + period/2 + 7n
-  let toff = tstart + ($cycle + 1)*period - 10n
+  let toff = tstart + ($cycle + 1)*period - 210n
   let tail = (time ge toff - 10n) and (time le toff)
   let final = mean(vb*tail)/mean(tail)
   let window = (time ge ton) and (time le toff)

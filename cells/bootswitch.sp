@@ -3,7 +3,7 @@
 * vdd), so no oxide or junction sees the boosted gate against vss.
 
 * SWITCH
-xmain a gate b bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.65 kOhm at slow_cold, VGS 1.27 V
+xmain a gate b bottom sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ron well under the 1 kOhm source at slow_cold
 xsample a gate bottom bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, sets the bottom-plate rise
 
 * The bottom plate must rise no faster than b follows a. Otherwise the gate
@@ -11,7 +11,7 @@ xsample a gate bottom bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.12 as=0.1
 xslow bottom vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
 
 * BOOST CAPACITOR
-xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 206 fF, 91% boost with the gate load
+xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 295 fF, boosts 84 % against the drawn cell's 55 fF on top and gate
 xcharge top gate vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BOTTOM PLATE RESET

@@ -446,11 +446,11 @@ def bootswitch():
     n, p = "n", "p"
     rows = [
         row([group("iso", "bottom", [
-            strip(n, 2, 0.15, ["a", "b"], ["gate"]),                    # xmain
+            strip(n, 4, 0.15, ["a", "b"], ["gate"]),                    # xmain
             strip(n, 0.42, 0.7, ["a", "bottom"], ["gate"]),             # xsample
             strip(n, 2, 0.15, ["gate", "bottom"], ["control"]),         # xrelease
             strip(n, 0.42, 2, ["control", "bottom"], ["gate"]),         # xcontrolhold
-        ]), mim(10, "top", "bottom"), mim(3, "bottom", "vss")]),        # xboost, xslow
+        ]), mim(12, "top", "bottom"), mim(3, "bottom", "vss")]),        # xboost, xslow
         row([group("n", "vss", [
             strip(n, 1, 0.3, ["bottom", "vss"], ["onb"]),               # xreset
             strip(n, 0.42, 0.15, ["control", "bottom"], ["on"]),        # xcontroldown

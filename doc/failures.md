@@ -13,6 +13,8 @@ Each entry is a failure met while the design was built, with its cause and its f
 
 ## Switches, comparator and phases
 
+- **Drawn bootswitch too slow at slow_cold.** On the extracted cell the switch took 23 ns at slow_cold against 20 ns. The layout puts about 55 fF on the boosted top and gate nodes (the top n-well, wiring and the gates they drive), so the 206 fF boost cap lifted the gate by 79 % of VDD instead of 91 %, and the main device ran near VGS 1.1 V. The boost cap is now 12 x 12 um (295 fF) and the main device 4 um wide, for 18.7 ns at slow_cold (19.1 ns at worst over 10 mismatch samples).
+- **Input edge read as slow settling.** The switch bench first gave 283 ns on the drawn bootswitch. Its vrefn window ran past the input edge that the bench makes 200 ns before the next on phase, where the off switch's 3 fF of a-to-b coupling kicks the load by 0.5 mV. The window now closes before that edge.
 - **Bootswitch overstress on rising steps.** The boost cap's bottom plate followed the input within picoseconds, so the gate reached a + VDD while b still lagged and one device saw 1.93 V at tt. A weak sampling device and a small MIM on the bottom plate now make it rise no faster than b follows a. The worst device voltage is 1.61 V at fast_hot.
 - **Bootswitch slow to open near 1.15 V.** The release nfet had only VDD - Vin, about 0.25 V, of gate drive, and the gate stayed up to 1.5 V above the bottom plate at turn-off. The switch now opens by pulling the bottom plate down while the boost pfet still ties the gate to the top plate, and the control node rises only once the bottom plate is low.
 - **Bootswitch stuck on for a whole phase at slow_cold.** With 1.15 V in, equal reset and sampling devices left the bottom plate at 0.47 V and the gate at 1.78 V, so the switch overlapped the vrefn switch. The reset device is now eight times stronger.
