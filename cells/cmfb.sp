@@ -20,8 +20,9 @@ xbon senn refn_bottom p1 vdd vss bootswitch
 xsrn refn_bottom p2 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * VBD AND SENSE SWITCHES
-* Both plates sit near vbd (0.62 V at slow_cold), where these nfets run about 0.13 V below
-* threshold. They only move the small charge of a refresh, so weak inversion is enough.
+* Both plates sit near vbd (0.56 V at slow_cold), where these nfets still run below threshold.
+* Each phase kicks the refresh top plates by up to 0.1 V, which the switch must carry off in
+* weak inversion, so vbd is kept low by the wide stealer and its replica.
 xsbp refp_top p2 vbd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsbn refn_top p2 vbd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xssp refp_top p1 sense vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -35,7 +36,12 @@ xds sense p1b sense vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 * The stealer takes 2 uA of the 10 uA that the bias cell feeds into cmc at the nominal common mode. Its gm is about half
 * the diode pair's. Six 6/6 units load cmc with about 1.2 pF, so the diode pole sits near 11 MHz, three to four
 * times the common-mode crossover.
+* Four 8/1 units put vbd and sense 60 mV lower than one unit did at the same gm. With one unit a vbd switch drawn
+* 2 sigma slow at slow_cold left its refresh cap 43 mV short at the end of p2.
 xmd1 cmc cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two op-amp load units, 8 uA
 xmd2 cmc cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xms cmc sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, as its replica in bias
+xms1 cmc sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, as its replica in bias
+xms2 cmc sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms3 cmc sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms4 cmc sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends cmfb

@@ -24,6 +24,7 @@ LOAD_UNITS = 2                      # a side
 OUT_UNITS = 3                       # of each output device
 MILLER_UNITS = 3                    # a side
 SENSE_UNITS = 2                     # a side
+STEER_UNITS = 4
 
 # LAYERS
 L = {
@@ -514,7 +515,7 @@ def amp(switch, switch_pins, switch_labels):
     nmos = group(n, "vss", [
         strip(n, LOAD_W, LOAD_L, shared_source(loads, {"p": "xp", "n": "xn"}, "vss"), ["icm"] * len(loads)),
         strip(n, LOAD_W, LOAD_L, ["icm", "vss", "icm"], ["icm", "icm"]),       # xmd1, xmd2
-        strip(n, STEER_W, STEER_L, ["icm", "vss"], ["sense"]),                 # xms
+        strip(n, STEER_W, STEER_L, ["icm", "vss"] * (STEER_UNITS // 2) + ["icm"], ["sense"] * STEER_UNITS),  # xms1 to xms4
         strip(n, OUTN_W, OUTN_L, shared_source(outputs, {"p": "outp", "n": "outn"}, "vss"),
               [{"p": "yp", "n": "yn"}[f] for f in outputs]),
     ])
