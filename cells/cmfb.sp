@@ -21,7 +21,7 @@ xsrn refn_bottom p2 vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 
 
 * VBD AND SENSE SWITCHES
 * Both plates sit near vbd (0.56 V at slow_cold), where these nfets still run below threshold.
-* Each phase kicks the refresh top plates by up to 0.1 V, which the switch must carry off in
+* Each phase kicks a refresh top plate by up to 0.2 V, which its switch must carry off in
 * weak inversion, so vbd is kept low by the wide stealer and its replica.
 xsbp refp_top p2 vbd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsbn refn_top p2 vbd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
