@@ -7,6 +7,7 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **CMFB diode too small.** The cmc diode was one load unit while each side's loads are two, so it carried 4 uA and the stealer had to take 6 uA. The output common mode sat 58 mV high at tt. The diode is now two units (8 uA), with 2 uA in the stealer, and the error is about 3 mV.
 - **GBW at its floor at slow_cold.** With Cc = 1.5 pF the GBW was 12.5 MHz at slow_cold, where the MIM is high, against the 12 MHz floor. Cc is now 1.3 pF (three units of 0.43 pF), for 14 to 15.5 MHz, and the slew is still about 5 V/us a side from 8 uA.
 - **Shorted nulling resistor is no planted fault.** With Rz shorted the right-half-plane zero sits near 100 MHz and the phase margin only falls from 81 to 65 degrees, which still meets the row. The planted op-amp fault is a Miller unit drawn at 8.5 um instead of 14.5 um (54 and 51 degrees at tt and fast_hot).
+- **Refresh cap left short at slow_cold under mismatch.** At the start of p2 the bottom plate of the vrefp refresh cap steps from the output to vrefp and lifts its top plate about 0.19 V above vbd. The vbd switch has its source at vbd (0.62 V) and its gate at 1.4 V, so it carries that charge off in weak inversion at only 40 to 75 nA. In mismatch sample 5 at slow_cold this switch came out 47 mV slow, its top plate was still 43 mV above vbd at the end of p2, and the output common mode sat 36.7 mV low while the sense node was only 6.3 mV below vbd. The stealer and its replica are now four 8/1 units each. At the same gm this puts vbd and the sense node 60 mV lower, which gives every vbd and sense switch that much more gate drive, and the refresh settles within 0.5 mV. With sample 5's draw kept (one 32/1 device in place of the four units) the error fell to 12.2 mV. Over the ten seeds at slow_cold it is now 3.4 to 11.2 mV, 8.0 mV without mismatch (`signoff sim signoff/modulator.toml startup --corner slow_cold --samples 10`, extracted amp). The extra devices shift the kit's draws, so these seeds are not the earlier ones.
 
 ## Switches, comparator and phases
 
