@@ -33,8 +33,8 @@ xds sense p1b sense vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 
 * STEERING STAGE
 * The stealer takes 2 uA of the 10 uA that the bias cell feeds into cmc at the nominal common mode. Its gm is about half
-* the diode pair's. Six 6/6 units load cmc with about 1.2 pF, so the diode pole sits near 11 MHz, three to four
-* times the common-mode crossover.
+* the diode pair's. Eight 6/6 units load cmc with about 1.6 pF, so the diode pole sits near 8 MHz, about twice
+* the common-mode crossover.
 xmd1 cmc cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two op-amp load units, 8 uA
 xmd2 cmc cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xms cmc sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, as its replica in bias

@@ -1,6 +1,6 @@
 .subckt opamp inp inn outp outn cmc vbp vrep vren p1 p2 vddp vddn vdd vss
 
-* TAIL, 8 UNITS OF 2 UA
+* TAIL, 12 UNITS OF 2 UA
 * L = 2 um so the tail tracks the bias mirror at 0.35 V of VSD (slow_cold)
 xmt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -10,6 +10,10 @@ xmt5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 xmt6 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt7 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt8 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt9 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt10 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt11 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt12 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR, 4 FINGERS A SIDE FOR COMMON CENTROID
 * 100 um^2 a device in weak inversion (gm/Id about 17), well tied to tail
@@ -22,13 +26,16 @@ xmin2 xn inn tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58
 xmin3 xn inn tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xmin4 xn inn tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* NMOS LOADS, 2 UNITS A SIDE
-* Same unit as the cmfb diode. L = 6 um sets their flicker and brings their gm down to 0.6 of
-* the pair's, and vdsat is 0.15 V against x = 0.27 V at slow_cold.
+* NMOS LOADS, 3 UNITS A SIDE AT 4 UA
+* Same unit as the cmfb diode, which is two units, so each side mirrors it 3:2. L = 6 um sets
+* their flicker and brings their gm down to 0.6 of the pair's, and vdsat is 0.15 V against
+* x = 0.27 V at slow_cold.
 xmlp1 xp cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmlp2 xp cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmlp3 xp cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmln1 xn cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmln2 xn cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln3 xn cmc vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * OUTPUT STAGE, 3 UNITS A DEVICE, REPLICA IN BIAS IS ONE UNIT AT 5 UA
 * The PMOS sources have their own pins so that a bench reads Iq through a 0 V source.
@@ -73,7 +80,7 @@ xdyp yp p2 yp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 xdyn yn p2 yn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * MILLER COMPENSATION, 3 UNITS OF 0.62 PF AND RZ
-* 1.87 pF holds fu to 6.2 to 6.7 MHz, which bounds the folded white noise, and slews 4.3 V/us from 8 uA
+* 1.87 pF bounds fu and with it the folded white noise. Each x gets at most 12 uA, 6.4 V/us into Cc.
 xrzp xp mp vss sky130_fd_pr__res_high_po w=1.41 l=15
 xccp1 mp outp sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 xccp2 mp outp sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5

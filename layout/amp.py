@@ -18,9 +18,9 @@ CB_SIDE = 15.6                      # battery unit
 CS_SIDE = 6.9                       # cmfb sense and refresh unit
 
 # UNIT COUNTS
-TAIL_UNITS = 8
+TAIL_UNITS = 12
 PAIR_FINGERS = 4                    # a side, in two rows
-LOAD_UNITS = 2                      # a side
+LOAD_UNITS = 3                      # a side, interleaved A B B A A B
 OUT_UNITS = 3                       # of each output device
 MILLER_UNITS = 3                    # a side
 SENSE_UNITS = 2                     # a side

@@ -143,7 +143,7 @@ The benches added since were timed alone with `signoff sim`, one thread, on the 
 The amp (one op-amp with its battery and its CMFB) is drawn by layout/amp.py, a klayout.db script, and `make layout` writes build/layout/amp.gds and build/layout/bootswitch.gds. The script draws every device itself from the kit's layers and rules. Devices sit in rows inside their guard rings, and every net runs as a horizontal met2 trunk in the channel between two rows. Source and drain stripes rise to the channel above on met1, gates and capacitor plates drop to the channel below on met3 or met4, and a met1 riser at the left joins the trunks of a net that reaches several channels.
 
 - The input pair sits in its own n-well tied to tail, in two rows of ABBA and BAAB with a shorted dummy at each end.
-- The three output NMOS units of both sides share their sources in one diffusion in the order A B B A A B. The PMOS units alternate between the sides.
+- The three NMOS load units of both sides share their sources in one diffusion in the order A B B A A B, and so do the three output NMOS units. The PMOS units alternate between the sides.
 - The Miller units are placed in the order A B B A A B, the battery caps mirrored about the centre, and the sense caps in A B B A between the two refresh caps.
 - The bootswitch's nfets with their body on bottom sit in a p-well isolated by deep n-well, whose n-well ring is tied to vdd. Its two pfets with their body on top have their own n-well. The amp places the bootswitch cell three times.
 
