@@ -13,18 +13,21 @@ first integrator, slew rate of full-scale steps and output range from a slow sta
 * Cycles 28 to 47: 0.3 V in, 50 mV a side a cycle, outp down into its rail from wherever the
 *   power-up left it.
 * Cycles 48 to 83: 0.7 V in, 50 mV a side a cycle, outp up across the whole range into the other.
+* Cycles 84 to 119: 0.3 V in again, outp back down across the whole range into its low rail.
 * The input changes in p2, while its switches are open.
 vinp_src inp_board 0 pwl(
 + 0 0 10u {vcm+0.25} {10u+23.75*period} {vcm+0.25} {10u+23.75*period+2n} {vcm-0.25}
 + {10u+24.75*period} {vcm-0.25} {10u+24.75*period+2n} {vcm+0.25} {10u+25.75*period} {vcm+0.25} {10u+25.75*period+2n} {vcm-0.25}
 + {10u+26.75*period} {vcm-0.25} {10u+26.75*period+2n} {vcm+0.25} {10u+27.75*period} {vcm+0.25} {10u+27.75*period+2n} {vcm+0.15}
 + {10u+47.75*period} {vcm+0.15} {10u+47.75*period+2n} {vcm+0.35}
++ {10u+83.75*period} {vcm+0.35} {10u+83.75*period+2n} {vcm+0.15}
 + )
 vinn_src inn_board 0 pwl(
 + 0 0 10u {vcm-0.25} {10u+23.75*period} {vcm-0.25} {10u+23.75*period+2n} {vcm+0.25}
 + {10u+24.75*period} {vcm+0.25} {10u+24.75*period+2n} {vcm-0.25} {10u+25.75*period} {vcm-0.25} {10u+25.75*period+2n} {vcm+0.25}
 + {10u+26.75*period} {vcm+0.25} {10u+26.75*period+2n} {vcm-0.25} {10u+27.75*period} {vcm-0.25} {10u+27.75*period+2n} {vcm-0.15}
 + {10u+47.75*period} {vcm-0.15} {10u+47.75*period+2n} {vcm-0.35}
++ {10u+83.75*period} {vcm-0.35} {10u+83.75*period+2n} {vcm-0.15}
 + )
 rinp inp_board inp 1k
 rinn inn_board inn 1k
@@ -65,19 +68,96 @@ vperiod nperiod 0 {period}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vdd) v(nperiod)
+save v(outp) v(outn) v(xint.vgp) v(xint.vgn) v(vdd) v(nperiod)
 
-tran 10n 92.2u
+tran 10n 127.4u
 let period = v(nperiod)[0]
 define vmin(x, y) x + (y - x)*(y lt x)
 define vmax(x, y) x + (y - x)*(y gt x)
 
 * SLEW
+* Steepest 5 ns chord of each output in the direction of its step, in the integration phases of
+* cycles 24 to 27, worst of rise and fall. When p2 closes, the bottom-plate step pulls the common
+* mode of the virtual grounds down by about 0.15 V, and each output first jumps 0.06 to 0.2 V the
+* wrong way through Ci. The jump then unwinds with the virtual grounds and the pair's tail, two
+* to three times faster than the first stage can slew. The search therefore starts only where
+* the output, past its wrong-way extreme, is back at its level from before the phase edge and
+* the virtual grounds' common mode is back within 10 mV of its level in p1. The 5 ns chord keeps
+* a single solver step from setting the figure.
+let width = 5n
+let out_p = v(outp)
+let out_n = v(outn)
+let ground_cm = (v(xint.vgp) + v(xint.vgn))/2
+let samples = length(time)
+foreach side p n
+  let slew_{$side} = 1e3
+  let k = 24
+  while k < 28
+    let t_start = 10u + (k + 0.5)*period
+    let t_end = 10u + (k + 1)*period - 5n
+    let first = floor(mean(time lt t_start)*samples + 0.5)
+    let last = floor(mean(time le t_end)*samples + 0.5) - 1
+    let out = out_{$side}
+    let direction = 2*(out[last] gt out[first]) - 1
+
+    * WRONG-WAY EXTREME
+    let lowest = 0
+    let extreme = first
+    let i = first
+    while i <= last
+      let progress = direction*(out[i] - out[first])
+      if progress < lowest
+        let lowest = progress
+        let extreme = i
+      end
+      let i = i + 1
+    end
+
+    * OUTPUT BACK AT ITS LEVEL, VIRTUAL GROUNDS RECOVERED
+    let begin = extreme
+    let i = last
+    while i >= first
+      if i >= extreme
+        if direction*(out[i] - out[first]) < 0
+          let begin = vmax(begin, i + 1)
+        end
+      end
+      if abs(ground_cm[i] - ground_cm[first]) > 10m
+        let begin = vmax(begin, i + 1)
+        let i = first
+      end
+      let i = i - 1
+    end
+
+    * CHORDS
+    let best = 0
+    let j = begin
+    let i = begin
+    while i < last
+      let target = time[i] + width
+      if target > t_end
+        let i = last
+      else
+        while time[j + 1] < target
+          let j = j + 1
+        end
+        let fraction = (target - time[j])/(time[j + 1] - time[j])
+        let value = out[j] + (out[j + 1] - out[j])*fraction
+        let best = vmax(best, direction*(value - out[i])/width)
+        let i = i + 1
+      end
+    end
+    let slew_{$side} = vmin(slew_{$side}, best/1e6)
+    let k = k + 1
+  end
+end
+
+* STEP TIME, 20 % TO 80 %
 * 20 % to 80 % of each side's step in the integration phases of cycles 24 to 27. When p2 closes
 * the outputs first glitch and jump the wrong way through Ci, so the step is timed from the last
 * passage through its 20 % level to the first through 80 % after it.
-let slew_p = 1e3
-let slew_n = 1e3
+let step_p = 1e3
+let step_n = 1e3
 let k = 24
 while k < 28
   let t_start = 10u + (k + 0.5)*period
@@ -101,155 +181,87 @@ while k < 28
   meas tran tp_80 when v(outp)=$&p_80 $p_edge=1 from=$&tp_20 to=$&t_end
   meas tran tn_20 when v(outn)=$&n_20 $n_edge=LAST from=$&t_start to=$&t_end
   meas tran tn_80 when v(outn)=$&n_80 $n_edge=1 from=$&tn_20 to=$&t_end
-  let slew_p = vmin(slew_p, 0.6*abs(p_end - p_start)/(tp_80 - tp_20)/1e6)
-  let slew_n = vmin(slew_n, 0.6*abs(n_end - n_start)/(tn_80 - tn_20)/1e6)
+  let step_p = vmin(step_p, 0.6*abs(p_end - p_start)/(tp_80 - tp_20)/1e6)
+  let step_n = vmin(step_n, 0.6*abs(n_end - n_start)/(tn_80 - tn_20)/1e6)
   let k = k + 1
 end
 
 * OUTPUT RANGE
-* A side's range ends where its step on the way up the staircase differs by 0.35 % from its
-* step at the common mode. That error is 1/(A beta) for A = 54 dB, the gain row, with beta = 0.57
-* in the integration phase. Each edge is interpolated between the last good step and the first
-* bad one, going outward from the common mode. The first step up from the rail is left out.
+* A side's range ends where its step differs by 0.35 % from its step at the common mode. That
+* error is 1/(A beta) for A = 54 dB, the gain row, with beta = 0.57 in the integration phase.
+* Each edge is walked outward from the common mode on a staircase that crossed the whole range
+* from the other rail, so recovery from the rail and the CMFB's settling after it lie behind
+* the common mode: cycles 49 to 83 for the high edge of outp and the low edge of outn, cycles 85
+* to 119 for the other two. Each edge is interpolated between the last good step and the first
+* bad one. An edge the staircase never passed reads as no range (0 V high, 1.5 V low).
 let limit = 0.0035
+foreach side p n
+  foreach segment 49 85
+    let first_k = $segment
+    let last_k = first_k + 34
 
-* OUTP
-let best = 1
-let mid = 49
-let k = 49
-while k < 84
-  let t_now = 10u + (k + 1)*period - 5n
-  let t_prev = t_now - period
-  meas tran now find v(outp) at=$&t_now
-  meas tran prev find v(outp) at=$&t_prev
-  let distance = abs((now + prev)/2 - 0.75)
-  if distance < best
-    let best = distance
-    let mid = k
-    let reference = abs(now - prev)
-  end
-  let k = k + 1
-end
-let last_level = 0.75
-let last_error = 0
-let range_high_p = 0
-let done = 0
-let k = mid + 1
-while k < 84
-  if done = 0
-    let t_now = 10u + (k + 1)*period - 5n
-    let t_prev = t_now - period
-    meas tran now find v(outp) at=$&t_now
-    meas tran prev find v(outp) at=$&t_prev
-    let level = (now + prev)/2
-    let error = abs(abs(now - prev)/reference - 1)
-    if error > limit
-      let range_high_p = last_level + (level - last_level)*(limit - last_error)/(error - last_error)
-      let done = 1
-    else
-      let range_high_p = level
-      let last_level = level
-      let last_error = error
+    * STEP AT THE COMMON MODE
+    let best = 1
+    let mid = first_k
+    let k = first_k
+    while k <= last_k
+      let t_now = 10u + (k + 1)*period - 5n
+      let t_prev = t_now - period
+      meas tran now find v(out{$side}) at=$&t_now
+      meas tran prev find v(out{$side}) at=$&t_prev
+      let distance = abs((now + prev)/2 - 0.75)
+      if distance < best
+        let best = distance
+        let mid = k
+        let reference = abs(now - prev)
+        let rising = now gt prev
+      end
+      let k = k + 1
     end
-  end
-  let k = k + 1
-end
-let last_level = 0.75
-let last_error = 0
-let range_low_p = 0
-let done = 0
-let k = mid - 1
-while k > 48
-  if done = 0
-    let t_now = 10u + (k + 1)*period - 5n
-    let t_prev = t_now - period
-    meas tran now find v(outp) at=$&t_now
-    meas tran prev find v(outp) at=$&t_prev
-    let level = (now + prev)/2
-    let error = abs(abs(now - prev)/reference - 1)
-    if error > limit
-      let range_low_p = last_level + (level - last_level)*(limit - last_error)/(error - last_error)
-      let done = 1
-    else
-      let range_low_p = level
-      let last_level = level
-      let last_error = error
-    end
-  end
-  let k = k - 1
-end
 
-* OUTN
-let best = 1
-let mid = 49
-let k = 49
-while k < 84
-  let t_now = 10u + (k + 1)*period - 5n
-  let t_prev = t_now - period
-  meas tran now find v(outn) at=$&t_now
-  meas tran prev find v(outn) at=$&t_prev
-  let distance = abs((now + prev)/2 - 0.75)
-  if distance < best
-    let best = distance
-    let mid = k
-    let reference = abs(now - prev)
-  end
-  let k = k + 1
-end
-let last_level = 0.75
-let last_error = 0
-let range_low_n = 0
-let done = 0
-let k = mid + 1
-while k < 84
-  if done = 0
-    let t_now = 10u + (k + 1)*period - 5n
-    let t_prev = t_now - period
-    meas tran now find v(outn) at=$&t_now
-    meas tran prev find v(outn) at=$&t_prev
-    let level = (now + prev)/2
-    let error = abs(abs(now - prev)/reference - 1)
-    if error > limit
-      let range_low_n = last_level + (level - last_level)*(limit - last_error)/(error - last_error)
-      let done = 1
+    * OUTWARD TO THE EDGE
+    let last_level = 0.75
+    let last_error = 0
+    let level = 0.75
+    let edge = 1.5*(1 - rising)
+    let k = mid + 1
+    while k <= last_k
+      let t_now = 10u + (k + 1)*period - 5n
+      let t_prev = t_now - period
+      meas tran now find v(out{$side}) at=$&t_now
+      meas tran prev find v(out{$side}) at=$&t_prev
+      let level = (now + prev)/2
+      let error = abs(abs(now - prev)/reference - 1)
+      if error > limit
+        let edge = last_level + (level - last_level)*(limit - last_error)/(error - last_error)
+        let k = last_k
+      else
+        let last_level = level
+        let last_error = error
+      end
+      let k = k + 1
+    end
+    if rising
+      let range_high_{$side} = edge
+      let reach_high_{$side} = level
     else
-      let range_low_n = level
-      let last_level = level
-      let last_error = error
+      let range_low_{$side} = edge
+      let reach_low_{$side} = level
     end
   end
-  let k = k + 1
-end
-let last_level = 0.75
-let last_error = 0
-let range_high_n = 0
-let done = 0
-let k = mid - 1
-while k > 48
-  if done = 0
-    let t_now = 10u + (k + 1)*period - 5n
-    let t_prev = t_now - period
-    meas tran now find v(outn) at=$&t_now
-    meas tran prev find v(outn) at=$&t_prev
-    let level = (now + prev)/2
-    let error = abs(abs(now - prev)/reference - 1)
-    if error > limit
-      let range_high_n = last_level + (level - last_level)*(limit - last_error)/(error - last_error)
-      let done = 1
-    else
-      let range_high_n = level
-      let last_level = level
-      let last_error = error
-    end
-  end
-  let k = k - 1
 end
 
 echo "slew_pos_v_per_us = $&slew_p"
 echo "slew_neg_v_per_us = $&slew_n"
+echo "step_20_80_pos_v_per_us = $&step_p"
+echo "step_20_80_neg_v_per_us = $&step_n"
 echo "range_low_pos_v = $&range_low_p"
 echo "range_high_pos_v = $&range_high_p"
 echo "range_low_neg_v = $&range_low_n"
 echo "range_high_neg_v = $&range_high_n"
+echo "reach_low_pos_v = $&reach_low_p"
+echo "reach_high_pos_v = $&reach_high_p"
+echo "reach_low_neg_v = $&reach_low_n"
+echo "reach_high_neg_v = $&reach_high_n"
 .endc
 .end

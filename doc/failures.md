@@ -6,7 +6,8 @@ Each entry is a failure met while the design was built, with its cause and its f
 
 - **CMFB diode too small.** The cmc diode was one load unit while each side's loads are two, so it carried 4 uA and the stealer had to take 6 uA. The output common mode sat 58 mV high at tt. The diode is now two units (8 uA), with 2 uA in the stealer, and the error is about 3 mV.
 - **GBW at its floor at slow_cold.** With Cc = 1.5 pF the GBW was 12.5 MHz at slow_cold, where the MIM is high, against the 12 MHz floor. Cc is now 1.3 pF (three units of 0.43 pF), for 14 to 15.5 MHz, and the slew is still about 5 V/us a side from 8 uA.
-- **Slew below 4 V/us at tt and slow_cold.** In the slew bench (`signoff sim signoff/modulator.toml slew`, schematic) a 0.25 V full-scale step of the first integrator takes 20 % to 80 % at 3.92 and 3.86 V/us (positive and negative output) at tt and 3.48 V/us at slow_cold, against 4 V/us, and at 4.5 V/us at fast_hot. When p2 closes, the bottom-plate step couples through Cs into the virtual grounds (one is pulled to -0.24 V at tt) and through Ci to the outputs, which first jump 0.10 to 0.16 V the wrong way. Each side must then travel that far again, while the first stage gives only its 8 uA into Cc. The integrator still settles to 0.05 mV at 440 ns. After the noise sizing (Cc = 1.87 pF) the extracted amp gives 2.70 and 2.65 V/us at tt. The rows are not eased and stay open until the op-amp or the switch timing is reworked.
+- **Slew below 4 V/us at tt and slow_cold.** In the slew bench (`signoff sim signoff/modulator.toml slew`, schematic) a 0.25 V full-scale step of the first integrator took 20 % to 80 % at 3.92 and 3.86 V/us (positive and negative output) at tt and 3.48 V/us at slow_cold, against 4 V/us, and at 4.5 V/us at fast_hot. After the noise sizing (Cc = 1.87 pF) the extracted amp gave 2.70 and 2.65 V/us at tt. Two causes add up. The first stage gave at most 8 uA to each x, so I/Cc was 4.3 V/us before any parasitic. The tail is now 12 units (24 uA) and each side has three load units, which keeps the current density and the headroom of both and gives 6.4 V/us into Cc. The loop margins still hold (71 degrees at 12.6 MHz at fast_hot in the sampling phase).
+- **Slew read through linear settling.** With fu near 6 MHz, the 20 % to 80 % interval of a 0.25 V step was mostly linear settling, so the figure read about 0.63 of I/Cc. The row now reads the steepest 5 ns chord of the output in the direction of its step. When p2 closes, the bottom-plate step pulls the common mode of the virtual grounds down by about 0.15 V, each output jumps up to 0.2 V the wrong way through Ci, and the jump unwinds at 10 to 13 V/us as the virtual grounds and the pair's tail recover, twice I/Cc. The chord search starts only where the output is back at its level from before the edge and the virtual grounds' common mode is back within 10 mV of its p1 level. On the extracted amp with the 12-unit tail this gives 3.97 / 3.97 V/us at tt and 3.61 / 3.64 V/us at slow_cold. The falling side is the slower one, because the tail node, with the pair's n-well on it, is still rising after the common-mode jump and takes part of the tail current. The rows stay open.
 - **Slew read short through a phase-edge glitch.** The first slew measurement took the first passage through the 20 % level, which at tt was a 1 ns glitch at the p2 edge, and gave 3.41 V/us. The step is now timed from the last passage through 20 %.
 - **Shorted nulling resistor is no planted fault.** With Rz shorted the right-half-plane zero sits near 100 MHz and the phase margin only falls from 81 to 65 degrees, which still meets the row. The planted op-amp fault is a Miller unit drawn at 8.5 um instead of 14.5 um (54 and 51 degrees at tt and fast_hot).
 - **Noise budget and circuit apart.** The budget allowed about 7 uV for pair and load flicker and 4.4 uV of folded white noise, while the noise deck read 21.5 and 12.0 uV at fast_hot (27.6 uV in all). The budget bounded the loads with a weak-inversion 1/(WL) flicker term and gave them a classical channel noise at a fraction of the pair's gm. The 8/2 um loads in fact ran in weak inversion with the same gm as the pair, and the kit's holistic channel noise (RNOIA, RNOIB) gives them about three times the classical figure. The budget now evaluates the kit's own BSIM4 flicker and channel-noise equations per corner and agrees with the noise deck within 3 %. From it the loads went to 6/6 um, which cuts their flicker five times and their gm to 0.6 of the pair's, and Cc went to 1.87 pF for the white term. The estimate is now 17.8, 17.2 and 20.6 uV at tt, slow_cold and fast_hot.
@@ -39,6 +40,8 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Off top-plate switch read as flicker.** In p2 the p1 top-plate switch is off between a virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so the deck reads a 1/f^2 density at the input and counts it in the flicker term: about 10 uV at fast_hot, 2.7 uV at tt and 0.7 uV at slow_cold. In the circuit each p1 clears that charge, and it adds well under 0.1 uV. The budget carries it as a term of its own until the loop deck refers a current at the virtual ground through the integrator's charge gain instead of the probe.
 - **CM error under 1 mV taken for a lost prefix.** With the 6/6 loads the start-up deck's common-mode error is 0.69 mV at fast_hot, and the sign-off command judged the row as not measured, since the figure is far under its 25 mV limit. The start-up and held-output benches now list these figures in as_printed (0.66 and 0.62 mV in the held-output deck).
 - **Closed bootswitch found off by .op.** Widening the bias cell's 4/2 mirror units to 8/2, so that the vbp sinks would have 0.1 V beyond saturation at slow_cold instead of 0.084 V, changed nothing in the first integrator's network. Yet the loop deck's .op at fast_hot then found the vrefp DAC bootswitch (xsdpp) with 0.22 V of VGS instead of 0.83 V, with the same tie on its boosted node. Its channel noise added about 10 uV in band, and the differential margin read 95 instead of 82 degrees. The fixture ties only the boosted node's offset from the bottom plate, so the switch's gate can settle at a second operating point. The mirror change was taken back, and the vbp sinks' headroom at slow_cold stays short until the fixture also holds that gate.
+
+- **Output range set by recovery from the rail.** The high edge of outn and the low edge of outp were read on the staircase just after it left the rail, where the CMFB was still pulling the common mode back by a fraction of a millivolt a cycle. That moved each side's steps by more than 0.35 % of 50 mV, so outn's high edge read 1.107 V, 1.138 V after the staircase was lengthened and 1.118 V after the tail change, while outp's low edge read 0.31 V at tt where outn's read 0.10 V. The bench now runs a third staircase back across the whole range, and every edge is walked outward from the common mode on a staircase that started at the other rail. An edge that the staircase never passes reads as no range.
 
 ## Measurement code
 
