@@ -83,7 +83,8 @@ define vmax(x, y) x + (y - x)*(y gt x)
 * to three times faster than the first stage can slew. The search therefore starts only where
 * the output, past its wrong-way extreme, is back at its level from before the phase edge and
 * the virtual grounds' common mode is back within 10 mV of its level in p1. The 5 ns chord keeps
-* a single solver step from setting the figure.
+* a single solver step from setting the figure. The steepest chord from the output's return alone,
+* with the unwinding jump in it, is printed for information as the rebound.
 let width = 5n
 let out_p = v(outp)
 let out_n = v(outn)
@@ -91,6 +92,7 @@ let ground_cm = (v(xint.vgp) + v(xint.vgn))/2
 let samples = length(time)
 foreach side p n
   let slew_{$side} = 1e3
+  let rebound_{$side} = 1e3
   let k = 24
   while k < 28
     let t_start = 10u + (k + 0.5)*period
@@ -114,14 +116,18 @@ foreach side p n
     end
 
     * OUTPUT BACK AT ITS LEVEL, VIRTUAL GROUNDS RECOVERED
-    let begin = extreme
+    let returned = extreme
+    let i = last
+    while i >= extreme
+      if direction*(out[i] - out[first]) < 0
+        let returned = i + 1
+        let i = extreme
+      end
+      let i = i - 1
+    end
+    let begin = returned
     let i = last
     while i >= first
-      if i >= extreme
-        if direction*(out[i] - out[first]) < 0
-          let begin = vmax(begin, i + 1)
-        end
-      end
       if abs(ground_cm[i] - ground_cm[first]) > 10m
         let begin = vmax(begin, i + 1)
         let i = first
@@ -131,8 +137,9 @@ foreach side p n
 
     * CHORDS
     let best = 0
-    let j = begin
-    let i = begin
+    let best_rebound = 0
+    let j = returned
+    let i = returned
     while i < last
       let target = time[i] + width
       if target > t_end
@@ -143,11 +150,16 @@ foreach side p n
         end
         let fraction = (target - time[j])/(time[j + 1] - time[j])
         let value = out[j] + (out[j + 1] - out[j])*fraction
-        let best = vmax(best, direction*(value - out[i])/width)
+        let rate = direction*(value - out[i])/width
+        let best_rebound = vmax(best_rebound, rate)
+        if i >= begin
+          let best = vmax(best, rate)
+        end
         let i = i + 1
       end
     end
     let slew_{$side} = vmin(slew_{$side}, best/1e6)
+    let rebound_{$side} = vmin(rebound_{$side}, best_rebound/1e6)
     let k = k + 1
   end
 end
@@ -255,6 +267,8 @@ echo "slew_pos_v_per_us = $&slew_p"
 echo "slew_neg_v_per_us = $&slew_n"
 echo "step_20_80_pos_v_per_us = $&step_p"
 echo "step_20_80_neg_v_per_us = $&step_n"
+echo "rebound_pos_v_per_us = $&rebound_p"
+echo "rebound_neg_v_per_us = $&rebound_n"
 echo "range_low_pos_v = $&range_low_p"
 echo "range_high_pos_v = $&range_high_p"
 echo "range_low_neg_v = $&range_low_n"
