@@ -79,8 +79,8 @@ define vmax(x, y) x + (y - x)*(y gt x)
 * Steepest 5 ns chord of each output in the direction of its step, in the integration phases of
 * cycles 24 to 27, worst of rise and fall. When p2 closes, the bottom-plate step pulls the common
 * mode of the virtual grounds down by about 0.15 V, and each output first jumps 0.06 to 0.2 V the
-* wrong way through Ci. The jump then unwinds with the virtual grounds and the pair's tail, two
-* to three times faster than the first stage can slew. The search therefore starts only where
+* wrong way through Ci. The jump then unwinds with the virtual grounds and the pair's tail, at
+* about 1.5 times what the first stage can slew. The search therefore starts only where
 * the output, past its wrong-way extreme, is back at its level from before the phase edge and
 * the virtual grounds' common mode is back within 10 mV of its level in p1. The 5 ns chord keeps
 * a single solver step from setting the figure. The steepest chord from the output's return alone,

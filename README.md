@@ -70,6 +70,7 @@ Every figure below is from the schematic, simulated in ngspice by `signoff run s
 | selected DAC line in the middle of p2d (dac_driver, project row) | at least 1.3 V | 1.50 | 1.40 | 1.60 |
 | slew rate of int1's outputs, steepest 5 ns chord of a 0.25 V step, positive / negative (slew, project rows, extracted) | at least 4 V/us | 3.97 / 3.97 | 3.61 / 3.64 | 4.07 / 4.47 |
 | 20 % to 80 % of the same step, positive / negative (slew, recorded, extracted) | none | 4.01 / 3.88 | 3.80 / 3.78 | 4.52 / 4.38 |
+| steepest 5 ns chord from the output's return, with the unwinding jump, positive / negative (slew, recorded, extracted) | none | 10.46 / 9.51 | 9.27 / 9.34 | 10.49 / 10.55 |
 | lowest output with the step within 0.35 % of mid-scale, positive / negative (slew, project rows, extracted) | at most 0.35 V | 0.078 / 0.097 | 0.210 / 0.180 | 0.079 / 0.086 |
 | highest output with the step within 0.35 % of mid-scale, positive / negative (slew, project rows, extracted) | at least 1.15 V | 1.406 / 1.382 | 1.253 / 1.180 | 1.457 / 1.386 |
 
@@ -97,7 +98,7 @@ The model rows (model SNDR, its stretch, the agreement with the transistors), th
 
 The comparator, phases, dac_driver and slew rows above and the block mismatch table below come from `signoff sim signoff/modulator.toml BENCH --corner C` runs, not from the CI run. The comparator, phases and dac_driver cells are simulated from their schematics. After the comparator was moved to the strobe, one run of the whole modulator (`signoff sim signoff/modulator.toml modulator --corner tt`, schematic, before the noise sizing and counting from cycle 160) gave a density of 0.6992 and 210.9 uW, as before.
 
-The slew bench steps each side of int1 by 0.25 V and back twice, full scale against the opposite DAC level. When p2 closes, the bottom-plate step pulls the virtual grounds' common mode down by about 0.15 V, so each output first jumps 0.06 to 0.2 V the wrong way through Ci and then springs back at 10 to 13 V/us while the virtual grounds and the pair's tail recover. The slew rate is the steepest 5 ns chord of the output in the direction of its step, taken only once the output is back at its level from before the edge and the virtual grounds' common mode is back within 10 mV of its p1 level. The 20 % to 80 % figure is kept for information. With the 12-unit tail I/Cc is 6.4 V/us, and the rising side comes close to it. The falling side reads about 4 V/us at tt, because the tail node, which carries the pair's n-well, is still rising and takes part of the tail current.
+The slew bench steps each side of int1 by 0.25 V and back twice, full scale against the opposite DAC level. When p2 closes, the bottom-plate step pulls the virtual grounds' common mode down by about 0.15 V, so each output first jumps 0.06 to 0.2 V the wrong way through Ci and then springs back at 9 to 11 V/us while the virtual grounds and the pair's tail recover. The slew rate is the steepest 5 ns chord of the output in the direction of its step, taken only once the output is back at its level from before the edge and the virtual grounds' common mode is back within 10 mV of its p1 level. The 20 % to 80 % figure and the steepest chord from the output's return alone (the rebound, which still holds the unwinding jump) are kept for information. With the 12-unit tail I/Cc is 6.4 V/us, and the rising side comes close to it. The falling side reads about 4 V/us at tt, because the tail node, which carries the pair's n-well, is still rising and takes part of the tail current.
 
 The output range is read from staircases of 50 mV steps a side that cross the whole range from one rail to the other, in both directions. Each edge is where a step differs by 0.35 % from the step at the common mode, which is 1/(A beta) for the 54 dB of the gain row at beta = 0.57. It is walked outward from the common mode on the staircase that started at the other rail, so the recovery from the rail and the CMFB's settling after it stay behind. In every run each edge was found between two steps of its staircase, so the staircase passed it on both outputs.
 

@@ -7,7 +7,7 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **CMFB diode too small.** The cmc diode was one load unit while each side's loads are two, so it carried 4 uA and the stealer had to take 6 uA. The output common mode sat 58 mV high at tt. The diode is now two units (8 uA), with 2 uA in the stealer, and the error is about 3 mV.
 - **GBW at its floor at slow_cold.** With Cc = 1.5 pF the GBW was 12.5 MHz at slow_cold, where the MIM is high, against the 12 MHz floor. Cc is now 1.3 pF (three units of 0.43 pF), for 14 to 15.5 MHz, and the slew is still about 5 V/us a side from 8 uA.
 - **Slew below 4 V/us at tt and slow_cold.** In the slew bench (`signoff sim signoff/modulator.toml slew`, schematic) a 0.25 V full-scale step of the first integrator took 20 % to 80 % at 3.92 and 3.86 V/us (positive and negative output) at tt and 3.48 V/us at slow_cold, against 4 V/us, and at 4.5 V/us at fast_hot. After the noise sizing (Cc = 1.87 pF) the extracted amp gave 2.70 and 2.65 V/us at tt. Two causes add up. The first stage gave at most 8 uA to each x, so I/Cc was 4.3 V/us before any parasitic. The tail is now 12 units (24 uA) and each side has three load units, which keeps the current density and the headroom of both and gives 6.4 V/us into Cc. The loop margins still hold (71 degrees at 12.6 MHz at fast_hot in the sampling phase).
-- **Slew read through linear settling.** With fu near 6 MHz, the 20 % to 80 % interval of a 0.25 V step was mostly linear settling, so the figure read about 0.63 of I/Cc. The row now reads the steepest 5 ns chord of the output in the direction of its step. When p2 closes, the bottom-plate step pulls the common mode of the virtual grounds down by about 0.15 V, each output jumps up to 0.2 V the wrong way through Ci, and the jump unwinds at 10 to 13 V/us as the virtual grounds and the pair's tail recover, twice I/Cc. The chord search starts only where the output is back at its level from before the edge and the virtual grounds' common mode is back within 10 mV of its p1 level. On the extracted amp with the 12-unit tail this gives 3.97 / 3.97 V/us at tt and 3.61 / 3.64 V/us at slow_cold. The falling side is the slower one, because the tail node, with the pair's n-well on it, is still rising after the common-mode jump and takes part of the tail current. The rows stay open.
+- **Slew read through linear settling.** With fu near 6 MHz, the 20 % to 80 % interval of a 0.25 V step was mostly linear settling, so the figure read about 0.63 of I/Cc. The row now reads the steepest 5 ns chord of the output in the direction of its step. When p2 closes, the bottom-plate step pulls the common mode of the virtual grounds down by about 0.15 V, each output jumps up to 0.2 V the wrong way through Ci, and the jump unwinds at 9 to 11 V/us as the virtual grounds and the pair's tail recover, well above I/Cc. The chord search starts only where the output is back at its level from before the edge and the virtual grounds' common mode is back within 10 mV of its p1 level. On the extracted amp with the 12-unit tail this gives 3.97 / 3.97 V/us at tt, 3.61 / 3.64 V/us at slow_cold and 4.07 / 4.47 V/us at fast_hot (`signoff sim signoff/modulator.toml slew`). The falling side is the slower one, because the tail node, with the pair's n-well on it, is still rising after the common-mode jump and takes part of the tail current. The rows stay open.
 - **Slew read short through a phase-edge glitch.** The first slew measurement took the first passage through the 20 % level, which at tt was a 1 ns glitch at the p2 edge, and gave 3.41 V/us. The step is now timed from the last passage through 20 %.
 - **Shorted nulling resistor is no planted fault.** With Rz shorted the right-half-plane zero sits near 100 MHz and the phase margin only falls from 81 to 65 degrees, which still meets the row. The planted op-amp fault is a Miller unit drawn at 8.5 um instead of 14.5 um (54 and 51 degrees at tt and fast_hot).
 - **Noise budget and circuit apart.** The budget allowed about 7 uV for pair and load flicker and 4.4 uV of folded white noise, while the noise deck read 21.5 and 12.0 uV at fast_hot (27.6 uV in all). The budget bounded the loads with a weak-inversion 1/(WL) flicker term and gave them a classical channel noise at a fraction of the pair's gm. The 8/2 um loads in fact ran in weak inversion with the same gm as the pair, and the kit's holistic channel noise (RNOIA, RNOIB) gives them about three times the classical figure. The budget now evaluates the kit's own BSIM4 flicker and channel-noise equations per corner and agrees with the noise deck within 3 %. From it the loads went to 6/6 um, which cuts their flicker five times and their gm to 0.6 of the pair's, and Cc went to 1.87 pF for the white term. The estimate is now 17.8, 17.2 and 20.6 uV at tt, slow_cold and fast_hot.
