@@ -156,15 +156,15 @@ The amp (one op-amp with its battery and its CMFB) is drawn by layout/amp.py, a 
 
 `signoff run signoff/amp.toml --only drc,lvs` finds no DRC error in KLayout's kit deck or in Magic's full rules, and netgen matches both cells. It gives an area of 31130 um2 for the amp (30126 um2 with the 8-unit tail) and 1708.4 um2 for the bootswitch. The planted fault tests/faults/pair_finger.patch wires one pair finger to the other input, and LVS catches it. Magic extracts the nulling resistors as sky130_fd_pr__res_high_po_1p41, the kit's wrapper of res_high_po at w = 1.41 um.
 
-The loop bench (benches/int1_p2.sp) runs on the extracted amp in `signoff sim signoff/amp.toml loop --corner CORNER`, and the last column below adds `--schematic`. The bias cell and the integrator's network are still simulated from their schematics.
+The loop bench (benches/int1_p2.sp) runs on the extracted amp in `signoff sim signoff/amp.toml loop --corner CORNER`, and the last column below adds `--schematic`. The figures are for the 12-unit tail. The bias cell and the integrator's network are still simulated from their schematics.
 
 | figure (loop bench) | tt | slow_cold | fast_hot | tt, schematic |
 |---|---|---|---|---|
-| DC gain, dB | 81.51 | 80.25 | 79.58 | 81.54 |
-| loop unity-gain frequency, MHz | 8.63 | 8.39 | 8.78 | 9.50 |
-| differential phase margin, deg | 91.9 | 81.6 | 74.8 | 82.2 |
-| common-mode phase margin, deg | 87.3 | 83.2 | 79.0 | 82.3 |
-| output-stage Iq, positive side, uA (.op) | 14.00 | 13.36 | 14.55 | 14.01 |
+| DC gain, dB | 86.36 | 82.33 | 83.42 | 86.35 |
+| loop unity-gain frequency, MHz | 8.87 | 8.51 | 8.97 | 9.66 |
+| differential phase margin, deg | 81.2 | 85.6 | 76.4 | 86.3 |
+| common-mode phase margin, deg | 62.8 | 66.1 | 59.0 | 62.0 |
+| output-stage Iq, positive side, uA (.op) | 14.20 | 13.57 | 14.79 | 14.21 |
 
 Benches probe the amp's inner nets by their schematic names, and the top cell carries a label on each of them. The extracted netlist names them with underscores.
 
