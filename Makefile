@@ -25,7 +25,7 @@ signoff: layout
 # Block benches and one density run at the corners where the ranges cross, outside CI
 CROSSINGS := fast_hot_low,slow_cold_rc_low,fast_hot_rc_high
 crossings:
-	signoff sim crossings/modulator.toml loop switch comparator phases dac_driver startup modulator --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+	signoff sim crossings/modulator.toml loop switch comparator phases dac_driver startup modulator --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
 
 # Amp and bootswitch GDS in build/layout
 layout:
