@@ -261,12 +261,7 @@ def group(kind, body, parts, ring_gap=RING_GAP, well="vdd"):
     kind is "n" (substrate), "p" (n-well), "res" (poly over the substrate) or
     "iso" (p-well in deep n-well, whose n-well ring is tied to well).
     """
-    item = Item()
-    x = 0
-    for part in parts:
-        bx1, by1, bx2, by2 = part.bbox()
-        item.add(part, x - bx1, -by1)
-        x += bx2 - bx1 + STRIP_GAP
+    item, _ = side_by_side(parts, STRIP_GAP)
     core = item.bbox()
     inner = (core[0] - ring_gap, core[1] - ring_gap, core[2] + ring_gap, core[3] + ring_gap)
     if kind in ("n", "res"):
@@ -315,14 +310,19 @@ def macro(cell, pins, nets, halo):
     return item
 
 
-def row(items, gap=ITEM_GAP):
-    out = Item()
+def side_by_side(parts, gap):
+    item = Item()
     x = 0
-    for part in items:
+    for part in parts:
         bx1, by1, bx2, by2 = part.bbox()
-        out.add(part, x - bx1, -by1)
+        item.add(part, x - bx1, -by1)
         x += bx2 - bx1 + gap
-    out.extent = (0, 0, x - gap, max(p.bbox()[3] - p.bbox()[1] for p in items))
+    return item, x - gap
+
+
+def row(items, gap=ITEM_GAP):
+    out, width = side_by_side(items, gap)
+    out.extent = (0, 0, width, max(p.bbox()[3] - p.bbox()[1] for p in items))
     return out
 
 
