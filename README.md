@@ -74,7 +74,7 @@ Every figure below is from the schematic, simulated in ngspice by `signoff run s
 | lowest output with the step within 0.35 % of mid-scale, positive / negative (slew, project rows, extracted) | at most 0.35 V | 0.078 / 0.097 | 0.210 / 0.180 | 0.079 / 0.086 |
 | highest output with the step within 0.35 % of mid-scale, positive / negative (slew, project rows, extracted) | at least 1.15 V | 1.406 / 1.382 | 1.253 / 1.180 | 1.457 / 1.386 |
 
-The rows marked extracted were rerun on the extracted amp with `signoff sim signoff/modulator.toml BENCH --corner C` after the tail grew from 8 to 12 units and the loads from two to three units a side. On the same amp at slow_cold the settling error is 0.07 mV, and the start-up bench (`--samples 0`) gives Iq ratios of 0.929 and 0.933 and a common-mode error of 6.1 mV. The second integrator's loops keep at least 82 degrees of differential and 59 degrees of common-mode margin at every corner in both phases.
+The rows marked extracted were rerun on the extracted amp with `signoff sim signoff/modulator.toml BENCH --corner C` after the tail grew from 8 to 12 units and the loads from two to three units a side. On the same amp at slow_cold the settling error is 0.07 mV, and the start-up bench (`--samples 0`) gives Iq ratios of 0.929 and 0.933 and a common-mode error of 6.1 mV. The second integrator's loops keep at least 82 degrees of differential and 59 degrees of common-mode margin at every corner in both phases. One whole-modulator run (`signoff sim signoff/modulator.toml modulator --corner tt`, extracted amp) gives a density of 0.6992 and 237.4 uW, 26.6 uW more than with the 8-unit tail.
 
 The noise estimate at 70 C splits as follows, in uVrms (`signoff sim signoff/modulator.toml noise --corner C`, schematic, after the noise sizing and before the tail change). The error budget's figure (`make budget`) stands in brackets.
 
