@@ -9,7 +9,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Whole modulator at the typical corner, 0.2 V DC input: density and power
-modulator:
+modulator: layout
 	signoff sim $(CONFIG) modulator --corner tt
 
 budget:
@@ -24,7 +24,7 @@ signoff: layout
 
 # Block benches and one density run at the corners where the ranges cross, outside CI
 CROSSINGS := fast_hot_low,slow_cold_rc_low,fast_hot_rc_high
-crossings:
+crossings: layout
 	signoff sim crossings/modulator.toml loop switch comparator phases dac_driver startup modulator --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
 
 # Amp and bootswitch GDS in build/layout

@@ -181,7 +181,7 @@ The port p2b reaches no device of the cmfb, so it is labelled on a met2 pad of i
 
 ## Set-up
 
-The project needs ngspice, Python 3 with numpy and pytest, and the sign-off command `signoff`, which is installed on this machine. `signoff` runs the benches at the corners of the specification and judges every figure. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice, Magic, netgen, KLayout with its Python module (klayout from PyPI), Python 3 with numpy and pytest, and the sign-off command `signoff`, which is installed on this machine. `signoff` runs the benches at the corners of the specification and judges every figure. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Two commands do the set-up work:
 
@@ -190,7 +190,7 @@ make modulator      # the whole modulator at the typical corner: density and pow
 make test           # the measurement and budget tests (pytest)
 ```
 
-`make signoff` runs `signoff run signoff/modulator.toml` over every corner and prints `signoff/pending`. `.ci/run` installs what it uses, runs the tests and then the whole sign-off. `make budget` prints the error budget.
+`make modulator` draws the amp and bootswitch first (`make layout`), because every bench simulates their extracted netlists. `make signoff` runs `signoff run signoff/amp.toml` (DRC, LVS and the amp's row on its extracted netlist) and then `signoff run signoff/modulator.toml` over every corner, and prints `signoff/pending`. `.ci/run` installs what it uses, runs the tests and then the whole sign-off. `make budget` prints the error budget, `make plot` redraws the layout picture and `make crossings` runs the crossing corners below, outside CI.
 
 ## Layout of the repository
 
