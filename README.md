@@ -145,6 +145,29 @@ Wall seconds of each bench in the CI run on a clean clone, with up to eight runs
 
 The benches added since were timed alone with `signoff sim`, one thread, on the shared machine: comparator 22 s a run, phases 11 s, switch 12 s, dac_driver 3 s and slew 130 s. The slew bench now simulates 127 us instead of 92 us and took about 210 s a run with two runs sharing the machine. With 33 runs each for the first four (30 of them under mismatch) and three for slew, they add about 36 CPU minutes to CI. The kick bench (90 s a run) has no rows and is run by hand.
 
+## Crossings
+
+The corners of the specification pair slow with cold and fast with hot. `make crossings` runs each block's shortest bench and one whole-modulator density run, outside CI, at the corners where the ranges cross: fast and hot at the low supply (ff, 70 C, 1.4 V), and the passives against the transistors both ways (ss, 0 C, 1.4 V with res and cap low; ff, 70 C, 1.6 V with res and cap high). Its configuration, crossings/modulator.toml, adds these three corners to signoff/modulator.toml. Every row that the benches print held at all three, so nothing had to be mended or listed. The figures below are from `make crossings` on commit 2d52d31 (extracted amp and bootswitch, the other cells from their schematics, no mismatch).
+
+| row | limit | ff, 70 C, 1.4 V | ss, 0 C, 1.4 V, rc low | ff, 70 C, 1.6 V, rc high |
+|---|---|---|---|---|
+| op-amp DC gain (loop) | at least 54 dB | 83.9 | 82.3 | 83.5 |
+| differential phase margin, int1 in p2 (loop) | at least 60 deg | 80.2 | 76.0 | 85.0 |
+| common-mode phase margin (loop) | at least 45 deg | 64.0 | 60.4 | 66.8 |
+| loop unity-gain frequency (loop) | at least 5 MHz | 8.08 | 10.05 | 7.63 |
+| Iq over 15 uA, positive / negative side (startup) | 0.75 to 1.25 | 0.972 / 0.976 | 0.930 / 0.933 | 1.005 / 1.010 |
+| output common-mode error at 150 us (startup) | at most 25 mV | 7.9 | 9.1 | 5.1 |
+| ones density, 0.2 V DC, 256 cycles (modulator) | 0.685 to 0.715 | 0.7031 | 0.6992 | 0.7031 |
+| total power at the corner's supply (modulator) | none at these corners | 222.8 uW | 213.5 uW | 262.9 uW |
+| bootswitch and vrefn switch settling (switch) | at most 20 ns | 15.2 | 17.5 | 13.9 |
+| worst bootswitch device voltage (switch) | at most 1.8 V | 1.44 | 1.52 | 1.64 |
+| comparator hysteresis (comparator) | -1 to 1 mV | -0.047 | -0.047 | 0.000 |
+| non-overlap of p1 and p2 (phases) | at least 3 ns | 7.77 | 10.98 | 5.46 |
+| p1d and p2d after p1 and p2 (phases) | 2 to 5 ns | 3.18 to 3.28 | 4.43 to 4.55 | 2.24 to 2.32 |
+| integration window (phases) | at least 440 ns | 480.3 | 476.9 | 482.7 |
+| bit change after clk (phases) | 5 to 40 ns | 9.2 to 10.7 | 13.3 to 15.5 | 6.8 to 7.7 |
+| lower of d1 and d0 (dac_driver) | at most 0.3 V | 0.0001 | 0.0000 | 0.0000 |
+
 ## Layout
 
 The amp (one op-amp with its battery and its CMFB) is drawn by layout/amp.py, a klayout.db script, and `make layout` writes build/layout/amp.gds and build/layout/bootswitch.gds. The script draws every device itself from the kit's layers and rules. Devices sit in rows inside their guard rings, and every net runs as a horizontal met2 trunk in the channel between two rows. Source and drain stripes rise to the channel above on met1, gates and capacitor plates drop to the channel below on met3 or met4, and a met1 riser at the left joins the trunks of a net that reaches several channels.
