@@ -62,7 +62,7 @@ xcan cap_bn cap_an sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * BATTERY SWITCHES
 * Plain nfets with the gate at a phase, no doubler. At slow_cold the y side has VGS 0.77 V,
-* 0.14 to 0.18 V below threshold, and one p1 still removes at least 96 % of the difference
+* 0.14 to 0.18 V below threshold, and one p1 still removes at least 94 % of the difference
 * between Ca and Cb. Once the battery is charged it only replaces leakage and injection.
 * Switches are twice the minimum width so that the y-side dummy can be exactly half.
 xsap1 cap_ap p2 vrep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -177,9 +177,9 @@ after the noise sizing, unless a row says otherwise. The CI figures are in the R
      - One fixture (``benches/loop.sp``) holds either integrator in either phase, so four
        decks give the differential and common-mode margins of each. The second integrator's
        input comes from a common-mode source, and its comparator sits in reset for .op and .ac.
-       At fast_hot the first integrator gives 80.0 deg at 6.3 MHz in p2 and 76.1 deg at
-       9.0 MHz in p1 (``loop`` and ``loop_int1_p1``). The second gives 85.1 deg in p2 at
-       fast_hot and 86.9 to 88.1 deg in p1 at tt and slow_cold.
+       In the CI run (extracted amp, 12-unit tail) the worst margins are 76.2 deg for the
+       first integrator in p2 and 70.7 deg in p1, both at fast_hot, and 83.8 and 82.3 deg for
+       the second. The common-mode margins at the outputs are 57.9 to 68.5 deg.
      - ``loop``, ``loop_int1_p1``, ``loop_int2_p2``, ``loop_int2_p1`` at every corner, with
        the project rows ``int1_p1_phase_margin`` and the like
    * - R17
@@ -190,9 +190,8 @@ after the noise sizing, unless a row says otherwise. The CI figures are in the R
      - The common-mode probe now sits between the driven outputs and all that they drive, so
        every common-mode loop passes it once (R23). The inner path alone is read with the
        sense inputs held at their operating point (``cm_inner_gain_db``, 26.8 dB at 179 deg
-       at tt before the noise sizing, 23 to 38 dB over the four decks and three corners after it). A 20 mV kick of the output
-       common mode at the start of p2 swings back by 2.6 to 3.7 % and leaves under 1 uV after
-       440 ns at the three corners (``cm_kick``).
+       at tt before the noise sizing, 23 to 38 dB over the four decks and three corners after it). A 20 mV kick of the output common mode at the start of p2 swings back by 3.3 to 3.7 % and
+       leaves under 1 uV after 440 ns at the three corners (``cm_kick``, CI run).
      - ``cm_phase_margin`` and the project rows ``int1_p1_cm_phase_margin`` and the like;
        ``cm_kick_overshoot``, ``cm_kick_residual``
    * - R18
@@ -202,8 +201,9 @@ after the noise sizing, unless a row says otherwise. The CI figures are in the R
        loads gave 89 % of the output noise at 1 kHz.
      - The budget reads the kit's BSIM4 noise parameters at each corner. The loads and the
        CMFB diode are 6/6 um (flicker down about five times, gm 0.6 of the pair's) and Cc is
-       1.87 pF, which holds fu near 6 MHz. The estimate is 17.8, 17.2 and 20.6 uVrms at tt,
-       slow_cold and fast_hot (``noise`` at 70 C). Settling at slow_cold is 0.071 mV.
+       1.87 pF. The estimate was 17.8, 17.2 and 20.6 uVrms at tt, slow_cold and fast_hot
+       (``noise`` at 70 C), and with the 12-unit tail that the slew asked for it is 17.3, 16.7
+       and 20.1 uVrms in the CI run, with settling at 0.070 to 0.075 mV.
      - ``noise`` row at every corner, ``tests/test_budget.py``
    * - R19
      - low
@@ -226,9 +226,8 @@ after the noise sizing, unless a row says otherwise. The CI figures are in the R
        0.07 V of overdrive.
      - The start-up bench records the share of the battery error that the p1 of cycle 2
        removes (``refresh_fraction_p`` and ``_n``) in every run, the mismatch runs included.
-       At slow_cold, over 10 mismatch samples, it is 0.965 to 0.99999 on the extracted amp
-       (``startup --corner slow_cold --samples 10``), so each p1 removes at least 96 % of the
-       difference between Cb and Ca. The size comment of the y-side switches now says that they run
+       At slow_cold, over 10 mismatch samples, it is 0.946 to 1.000 on the extracted amp (CI
+       run), so each p1 removes at least 94 % of the difference between Cb and Ca. The size comment of the y-side switches now says that they run
        below threshold there.
      - ``startup`` goals under mismatch
    * - R21
