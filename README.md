@@ -36,7 +36,7 @@ The comparator is clocked by strobe, a copy of p1 taken ahead of p1's delay chai
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 70a248a (`.ci/run`, which runs `signoff run` on signoff/amp.toml and then on signoff/modulator.toml). The amp and the bootswitch are drawn, so every bench simulates their extracted netlists (capacitance only), while bias, phases, comparator, dac_driver and the integrators' switched-capacitor networks are simulated from their schematics. The source column says which of the drawn cells a bench contains. The noise figure is an estimate from .noise plus sampled kT/C, as the specification asks.
+The figures below come from the CI run on a clean clone of commit 70a248a (`.ci/run`, which runs `signoff run` on signoff/amp.toml and then on signoff/modulator.toml). That run judged every row below, but it ended SIGNOFF FAIL on its goals, which named bench figures where the command takes rows; the next commit records those figures as rows. The amp and the bootswitch are drawn, so every bench simulates their extracted netlists (capacitance only), while bias, phases, comparator, dac_driver and the integrators' switched-capacitor networks are simulated from their schematics. The source column says which of the drawn cells a bench contains. The noise figure is an estimate from .noise plus sampled kT/C, as the specification asks.
 
 | row | limit | source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|

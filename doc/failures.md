@@ -46,6 +46,10 @@ Each entry is a failure met while the design was built, with its cause and its f
 
 - **Output range set by recovery from the rail.** The high edge of outn and the low edge of outp were read on the staircase just after it left the rail, where the CMFB was still pulling the common mode back by a fraction of a millivolt a cycle. That moved each side's steps by more than 0.35 % of 50 mV, so outn's high edge read 1.107 V, 1.138 V after the staircase was lengthened and 1.118 V after the tail change, while outp's low edge read 0.31 V at tt where outn's read 0.10 V. The bench now runs a third staircase back across the whole range, and every edge is walked outward from the common mode on a staircase that started at the other rail. An edge that the staircase never passes reads as no range.
 
+## Sign-off configuration
+
+- **Goals on bench figures.** The untrimmed offset and the battery refresh were first recorded as goals on startup.offset_mv and the like. The sign-off command takes goals only on rows (spec.NAME), so the CI run of commit 70a248a ended SIGNOFF FAIL on its goals after every row had been judged. They are now stretch rows with no bound (mean and sigma for the offset) and goals on those rows.
+
 ## Measurement code
 
 - **Budget printed no flicker.** A factor of 1e-12 was applied twice. It showed on the first run.
