@@ -31,6 +31,8 @@ Each entry is a failure met while the design was built, with its cause and its f
 
 - **Small-signal fixture pulled off its bias by leakage.** The plan tied every floating node through 1 TOhm to a source at its transient value. About 0.45 pA of junction leakage on the battery node y and the CMFB sense node then moved them by 0.45 V, Iq fell to 0.2 nA and both outputs went to the rail in .op. The virtual grounds keep their 1 TOhm ties. The nodes that hang on a capacitor from a driven node (y on Cb from x, sense on its caps from the output common mode, a closed bootswitch's boosted node from its bottom plate) are tied through 1 GOhm to a source that holds their transient offset from that node, so the ties carry the leakage without shifting the bias and follow the driving node in .ac. The .op now agrees with the transient within 1.5 % on Iq and 3 mV on the output common mode.
 - **Sampling-phase fixture off by 5 mV.** Held in p1, the .op's output common mode sat 4.6 to 5.5 mV above the transient's at the three corners, against the deck's 5 mV check, while the integration phase agreed within 3 mV. A few picoamperes into the held nodes through their 1 GOhm ties account for it. The ties now stay at 1 GOhm in the transient and drop to 10 MOhm before .op, and both phases agree within 0.1 mV and 0.1 % at fast_hot. A first try at 10 MOhm from the start drained the battery in the transient and moved Iq by 10 %.
+- **Common-mode probe read -6 dB flat.** The first output probe injected its current on the load side of the series source and read the voltage there, while the differential probe works on the driving side. Both now inject and read on the side of the amp's outputs, and the loop reads 74 dB at DC with 81 deg of margin at tt (first circuit).
+- **Inner path read the same as the whole loop.** With the sense inputs held, the sense node's tie still followed the loaded outputs' common mode, so the CMFB stayed closed through the fixture and the inner path read 73.9 dB like the whole loop. The tie now follows the sense inputs, and the inner path reads 26.8 dB at 179 deg (tt, first circuit).
 - **Supply at 0 V in .op.** The board sources were PWL ramps only, so .op after the start-up transient saw their time-zero value and every node sat at 0 V. Each board source now has a dc value equal to its final value.
 - **Common-mode loop phase starts at 180 degrees.** Broken at cmc, the CM loop still contains a weak positive path from the output common mode through Ci, the virtual grounds and the pair's tail. Its gain exceeds one, so the loop gain read at the break starts at 180 degrees instead of 0. The margin is read at the crossover, where the CMFB path dominates, and the start-up and held-output transients show the closed loop settling.
 
