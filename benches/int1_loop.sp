@@ -1,5 +1,3 @@
-* First integrator in the small-signal fixture, fed from the board's common mode and loaded by the
-* second integrator's input switches and sampling caps.
 .param unit=11.03
 
 * INPUT

@@ -1,5 +1,3 @@
-* Small-signal fixture of one integrator around the amp: phases held in one state for .op, .ac
-* and .noise after a clocked start-up transient, Tian probes and ties of the floating nodes.
 * The including deck sets unit, sampling and tstop, drives inp and inn, loads outp_l and outn_l,
 * and lists in boosted_load the bootswitches of that load, each with its own tie (voff_NAME).
 .include cells/integrator.sp
