@@ -112,7 +112,7 @@ The model rows (model SNDR, its stretch, the agreement with the transistors), th
 
 ### CPU time
 
-Seconds of each bench in the CI run on a clean clone of commit 70a248a, from each run's start to its log's last write, with up to eight runs sharing eight cores (three more whole-modulator runs of the crossings shared them for its first 20 minutes). The whole of `.ci/run` took 46 minutes, above the 30 minutes aimed at: the amp's configuration took 1.5 minutes and the modulator's spec runs 42.
+Seconds of each bench in the CI run on a clean clone of commit 70a248a, from each run's start to its log's last write, with up to eight runs sharing eight cores (three more whole-modulator runs of the crossings shared them for its first 20 minutes). The whole of `.ci/run` took 46 minutes, above the 30 minutes aimed at: the amp's configuration took 1.5 minutes and the modulator's spec runs 42. A second clean-clone run of commit 42b3d62, with the goals mended and no other run sharing the cores, took 42 minutes and ended SIGNOFF PASS for the amp and SIGNOFF OPEN for the modulator.
 
 | bench | runs | longest run, s | all runs, s |
 |---|---|---|---|
