@@ -32,7 +32,7 @@ The ibias pin takes 10 uA into a diode-connected nfet. The bit is high when the 
 
 The amp brings out the CMFB's sense inputs (senp, senn) and the sources of the output PMOS of each side (vddp, vddn) as pins of their own. The integrator joins them to the outputs and to vdd. A bench can then break every common-mode loop between the driven outputs and all that they drive, and read each output stage's quiescent current through a 0 V source, on the extracted amp as on its schematic. The cmc node takes the bias cell's CMFB current directly.
 
-The comparator is clocked by strobe, a copy of p1 taken ahead of p1's delay chain and gate, so it rises 2.4 to 4.7 ns before p1. The comparator has then decided before p1 connects the second integrator's CMFB refresh caps to its outputs. Its outputs pass through two long-channel inverters, which keep the bit changing at least 5 ns after clk rises.
+The comparator is clocked by strobe, a copy of p1 taken ahead of p1's delay chain and gate, so it rises 2.4 to 4.7 ns before p1 (phases bench at the three corners, schematic, second CI run). The comparator has then decided before p1 connects the second integrator's CMFB refresh caps to its outputs. Its outputs pass through two long-channel inverters, which keep the bit changing 6.7 to 15.7 ns after clk rises (same run), against at least 5 ns.
 
 ## Results
 
