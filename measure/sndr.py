@@ -103,7 +103,7 @@ def bit_volts(bits, full_scale=FULL_SCALE):
     bad = (bits != 0) & (bits != 1)
     if np.any(bad):
         index = int(np.flatnonzero(bad)[0])
-        raise MeasureError(f"bit {index} is {bits[index]!r}, not 0 or 1")
+        raise MeasureError(f"bit {index} is {bits[index]}, not 0 or 1")
     return np.where(bits == 1, full_scale, -full_scale)
 
 
