@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -34,12 +34,11 @@ class Parameters:
     kt_noise: bool = True
     white_v2_hz: float = 0.0            # op-amp input white density, V^2/Hz
     flicker_v2: float = 0.0             # op-amp flicker, S(f) = flicker_v2 / f
-    comparator_offset: float = 0.0      # at the second integrator's output, V
-    comparator_hysteresis: float = 0.0  # full width, V
+    comparator_offset: float = 0.0      # trip point at the second integrator's output, V
+    comparator_hysteresis: float = 0.0  # upward trip point less the downward one, V
     capacitor_sigma: float = 0.0
     fs: float = FS
     vref: float = FULL_SCALE
-    source: dict = field(default_factory=dict, compare=False)
 
     @staticmethod
     def ideal():
@@ -145,7 +144,7 @@ def simulate(vin, params=None, seed=0, state=(0.0, 0.0, 0)):
         v2_trace[n] = v2
 
         # COMPARATOR
-        threshold = -offset + (threshold_half if last == 0 else -threshold_half)
+        threshold = offset + (threshold_half if last == 0 else -threshold_half)
         bit = 1 if v2 > threshold else 0
         dac = vref if bit else -vref
 

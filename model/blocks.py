@@ -1,0 +1,208 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from measure import read_table
+from measure.noise import BAND, band_integral, white_level
+from model.loop import Integrator, Parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Subcircuits that the sign-off netlist supplies, drawn or schematic. The decks' own includes of
+# these files are dropped, as signoff drops them from a plain deck.
+SUPPLIED = ("amp", "bootswitch", "bias", "comparator", "phases", "dac_driver", "opamp", "cmfb")
+
+# Drawn cells come extracted and flat, with their inner nets named by the path joined with
+# underscores (xop/xp is xop_xp).
+DRAWN = ("amp",)
+
+# BLOCK DECKS
+INT1_DECK = "benches/model_int1.sp"
+INT2_DECK = "benches/model_int2.sp"
+SLEW_DECK = "benches/model_slew.sp"
+COMPARATOR_DECK = "benches/comparator.sp"
+PHASES_DECK = "benches/phases.sp"
+
+CS1, CI1 = 1e-12, 2e-12
+CS2, CI2 = 0.25e-12, 0.5e-12
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+class BlockError(RuntimeError):
+    """A block run that failed or printed no usable figure."""
+
+
+def flatten(path, seen=()):
+    """Deck text with the project's includes written in place and supplied cells dropped."""
+    path = Path(path)
+    full = path if path.is_absolute() else ROOT / path
+    if not full.is_file():
+        raise BlockError(f"{path}: missing")
+    if full in seen:
+        raise BlockError(f"{path}: includes itself")
+    lines = []
+    for line in full.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        target = Path(match.group(1))
+        if target.parent.name == "cells" and target.stem in SUPPLIED:
+            continue
+        body = flatten(target, seen + (full,)).splitlines()
+        lines.extend(body_lines(body))
+    return "\n".join(lines) + "\n"
+
+
+def drawn_nets(text):
+    """Deck text with inner nets of drawn instances under their extracted names."""
+    joined = re.sub(r"\n\+", " ", text)
+    instances = set()
+    for line in joined.splitlines():
+        tokens = [token for token in line.split() if "=" not in token]
+        if len(tokens) > 1 and tokens[0].lower().startswith("x") and tokens[-1] in DRAWN:
+            instances.add(tokens[0])
+    for name in sorted(instances):
+        text = re.sub(r"\b(" + re.escape(name) + r")\.([A-Za-z_][\w.]*\w)",
+                      lambda match: match.group(1) + "." + match.group(2).replace(".", "_"), text)
+    return text
+
+
+def body_lines(lines):
+    """An included file's lines without a closing .end."""
+    return [line for line in lines if line.strip().lower() != ".end"]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BlockError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def run_deck(deck, folder, name, timeout=3600):
+    """Run one deck at the sign-off corner and return its printed figures."""
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    body = drawn_nets(flatten(deck)).splitlines()
+    title = body[0]
+    text = "\n".join([title, f".include {header}", f".include {netlist}"] + body[1:]) + "\n"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+
+    log = folder / f"{name}.log"
+    with log.open("w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise BlockError(f"{deck}: ngspice ran over {timeout} s") from None
+        except FileNotFoundError:
+            raise BlockError("ngspice is not on PATH") from None
+
+    figures = {}
+    errors = []
+    for line in log.read_text(errors="replace").splitlines():
+        stripped = line.strip()
+        if stripped.startswith("Error") or stripped.startswith("ERROR"):
+            errors.append(stripped)
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if result.returncode != 0:
+        raise BlockError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
+    if errors:
+        raise BlockError(f"{deck}: {errors[0]} (see {log})")
+    return figures
+
+
+def figure(figures, name, deck):
+    value = figures.get(name)
+    if value is None or not math.isfinite(value):
+        raise BlockError(f"{deck}: no figure {name}")
+    return value
+
+
+def opamp_noise(path, fu):
+    """White density (V^2/Hz) and flicker coefficient (V^2, S = K/f) of an op-amp noise file.
+
+    The white part is the density's floor below fu. The rest of the band's power is taken as
+    flicker spread as 1/f over the band.
+    """
+    freq, density = read_table(path)
+    density_v2 = density ** 2
+    white = white_level(freq, density_v2, fu)
+    total = band_integral(freq, density_v2)
+    flicker = max(total - white * (BAND[1] - BAND[0]), 0.0)
+    return white, flicker / math.log(BAND[1] / BAND[0])
+
+
+def block_parameters(folder, temp_c):
+    """Parameters of the model from the block decks, simulated at the sign-off corner."""
+    folder = Path(folder)
+    int1 = run_deck(INT1_DECK, folder, "int1")
+    int2 = run_deck(INT2_DECK, folder, "int2")
+    slew = run_deck(SLEW_DECK, folder, "slew")
+    comparator = run_deck(COMPARATOR_DECK, folder, "comparator")
+    phases = run_deck(PHASES_DECK, folder, "phases")
+
+    # The second integrator's op-amp is the same cell with a lighter load than the first's
+    # (the comparator against Cs2 and the refresh caps), so it takes the first's slew rate.
+    slew_pos = figure(slew, "slew_pos_v_per_us", SLEW_DECK) * 1e6
+    slew_neg = figure(slew, "slew_neg_v_per_us", SLEW_DECK) * 1e6
+    window = figure(phases, "window_ns", PHASES_DECK) * 1e-9
+    fu1 = figure(int1, "fu_mhz", INT1_DECK) * 1e6
+    white, flicker = opamp_noise(folder / "noise1.txt", fu1)
+
+    params = Parameters(
+        int1=Integrator(cs=CS1, ci=CI1, gain_db=figure(int1, "gain_db", INT1_DECK), fu_hz=fu1,
+                        slew_pos=slew_pos, slew_neg=slew_neg, window_s=window),
+        int2=Integrator(cs=CS2, ci=CI2, gain_db=figure(int2, "gain_db", INT2_DECK),
+                        fu_hz=figure(int2, "fu_mhz", INT2_DECK) * 1e6,
+                        slew_pos=slew_pos, slew_neg=slew_neg, window_s=window),
+        temp_c=temp_c,
+        white_v2_hz=white,
+        flicker_v2=flicker,
+        comparator_offset=figure(comparator, "offset_mv", COMPARATOR_DECK) * 1e-3,
+        comparator_hysteresis=figure(comparator, "hysteresis_mv", COMPARATOR_DECK) * 1e-3,
+    )
+    return params
+
+
+def describe(params):
+    """Figures of a parameter set, in the units the benches print."""
+    return {
+        "gain1_db": params.int1.gain_db,
+        "fu1_mhz": params.int1.fu_hz / 1e6,
+        "gain2_db": params.int2.gain_db,
+        "fu2_mhz": params.int2.fu_hz / 1e6,
+        "slew_pos_v_per_us": params.int1.slew_pos / 1e6,
+        "slew_neg_v_per_us": params.int1.slew_neg / 1e6,
+        "window_ns": params.int1.window_s * 1e9,
+        "white_nv_rthz": math.sqrt(params.white_v2_hz) * 1e9,
+        "flicker_uv_at_1hz": math.sqrt(params.flicker_v2) * 1e6,
+        "comparator_offset_mv": params.comparator_offset * 1e3,
+        "comparator_hysteresis_mv": params.comparator_hysteresis * 1e3,
+    }
+
+
+def sampled_states(path, delay, fclk, cycle, before=5e-9):
+    """Differential outputs of both integrators just ahead of the clock edge that starts `cycle`.
+
+    The file holds time, v1p, v1n, v2p and v2n as written by wrdata with wr_singlescale.
+    """
+    columns = read_table(path, columns=5)
+    time = columns[0]
+    at = delay + cycle / fclk - before
+    if at < time[0] or at > time[-1]:
+        raise BlockError(f"{path}: no sample at {at:.4g} s")
+    v1 = np.interp(at, time, columns[1]) - np.interp(at, time, columns[2])
+    v2 = np.interp(at, time, columns[3]) - np.interp(at, time, columns[4])
+    return float(v1), float(v2)
