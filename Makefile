@@ -3,7 +3,7 @@ PYTHON ?= python3
 # the Python that has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: test modulator signoff budget layout plot amp-signoff crossings
+.PHONY: test modulator signoff budget layout plot amp-signoff crossings model model-corners sweep-amplitude sweep-offset
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -37,3 +37,22 @@ plot: layout
 # DRC, LVS, the planted layout fault and the amp's row
 amp-signoff: layout
 	signoff run signoff/amp.toml
+
+# MODEL
+# The model bench simulates its blocks at the corner, then runs the model: SNDR at -6 dBFS
+model: layout
+	signoff sim $(CONFIG) model --corner tt
+
+MODEL_RUNS := build/model-corners
+model-corners: layout
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j 3 --out $(MODEL_RUNS)
+
+# SNDR against input level, -100 to 0 dBFS, from each corner's block runs
+sweep-amplitude: model-corners
+	$(PYTHON) -m model.sweep amplitude $(MODEL_RUNS)/spec/model/*/parameters.json --out doc/sweeps/amplitude.csv
+
+# Comparator offset over +-3 sigma; 8.02 mV is the largest sigma of the comparator's mismatch
+# runs (10 seeds at fast_hot, CI run)
+COMPARATOR_SIGMA_MV := 8.02
+sweep-offset: model-corners
+	$(PYTHON) -m model.sweep offset $(MODEL_RUNS)/spec/model/*/parameters.json --sigma-mv $(COMPARATOR_SIGMA_MV) --out doc/sweeps/offset.csv

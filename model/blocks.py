@@ -30,6 +30,10 @@ PHASES_DECK = "benches/phases.sp"
 CS1, CI1 = 1e-12, 2e-12
 CS2, CI2 = 0.25e-12, 0.5e-12
 
+# The output range row, 0.35 to 1.15 V a side, as a differential peak. The slew bench's
+# staircase reads wider ranges (0.08 to 1.40 V a side at tt).
+SWING = 0.8
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
@@ -163,10 +167,10 @@ def block_parameters(folder, temp_c):
 
     params = Parameters(
         int1=Integrator(cs=CS1, ci=CI1, gain_db=figure(int1, "gain_db", INT1_DECK), fu_hz=fu1,
-                        slew_pos=slew_pos, slew_neg=slew_neg, window_s=window),
+                        slew_pos=slew_pos, slew_neg=slew_neg, window_s=window, swing=SWING),
         int2=Integrator(cs=CS2, ci=CI2, gain_db=figure(int2, "gain_db", INT2_DECK),
                         fu_hz=figure(int2, "fu_mhz", INT2_DECK) * 1e6,
-                        slew_pos=slew_pos, slew_neg=slew_neg, window_s=window),
+                        slew_pos=slew_pos, slew_neg=slew_neg, window_s=window, swing=SWING),
         temp_c=temp_c,
         white_v2_hz=white,
         flicker_v2=flicker,

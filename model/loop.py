@@ -24,6 +24,7 @@ class Integrator:
     slew_pos: float = math.inf          # V/s, rising and falling output
     slew_neg: float = math.inf
     window_s: float = 440e-9            # integration window, p2d rising to p2 falling
+    swing: float = math.inf             # differential output peak, V
 
 
 @dataclass(frozen=True)
@@ -71,6 +72,10 @@ def settle(start, step, stage):
     if slewing >= window:
         return start + sign * slew * window
     return start + step - sign * slew * tau * math.exp(-(window - slewing) / tau)
+
+
+def clip(value, swing):
+    return min(max(value, -swing), swing)
 
 
 def leak_and_gain(stage, coefficient):
@@ -151,8 +156,8 @@ def simulate(vin, params=None, seed=0, state=(0.0, 0.0, 0)):
         # INTEGRATORS
         step1 = gain1 * (vin[n] + noise1[n] - dac)
         step2 = gain2 * (v1 + noise2[n] - dac)
-        v1_next = settle(pole1 * v1, step1, params.int1)
-        v2 = settle(pole2 * v2, step2, params.int2)
+        v1_next = clip(settle(pole1 * v1, step1, params.int1), params.int1.swing)
+        v2 = clip(settle(pole2 * v2, step2, params.int2), params.int2.swing)
         v1 = v1_next
         bits[n] = bit
         last = bit
