@@ -206,6 +206,10 @@ let phase_margin_deg = phase_dm - 360*floor(phase_dm/360) - 180
 echo "gain_db = $&gain_db"
 echo "fu_mhz = $&fu_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
+let loop_gain_db = db(dm_t)
+let loop_phase_deg = dm_phase
+set wr_singlescale
+wrdata loop_gain.txt loop_gain_db loop_phase_deg
 alter iip acmag=0
 alter iin acmag=0
 

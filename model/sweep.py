@@ -17,13 +17,24 @@ LEVELS_DBFS = tuple(range(-100, -5, 5)) + (-6, -4, -3, -2, -1, 0)
 SEED = 1
 
 
+def parameters(record):
+    record = dict(record)
+    record["int1"] = loop.Integrator(**record["int1"])
+    record["int2"] = loop.Integrator(**record["int2"])
+    return loop.Parameters(**record)
+
+
 def load(path):
     """Parameters written by the model bench, with the corner's name from its run folder."""
     path = Path(path)
-    record = json.loads(path.read_text())
-    record["int1"] = loop.Integrator(**record["int1"])
-    record["int2"] = loop.Integrator(**record["int2"])
-    return path.parent.name, loop.Parameters(**record)
+    return path.parent.name, parameters(json.loads(path.read_text()))
+
+
+def keep(corners, output, command):
+    """The parameters behind a sweep, kept beside its results for the datasheet's plots."""
+    record = {"generated_by": f"{command} (model/sweep.py), from the model bench's block runs",
+              "corners": {corner: dataclasses.asdict(params) for corner, params in corners}}
+    Path(output).write_text(json.dumps(record, indent=2) + "\n")
 
 
 def sndr_at(params, level_dbfs, seed=SEED):
@@ -51,6 +62,7 @@ def amplitude(corners, output):
             rows.append(f"{corner},{level},{sndr},{signal},{peak:.3f},{note}")
             print(rows[-1], flush=True)
     write(output, "make sweep-amplitude", rows)
+    keep(corners, Path(output).with_name("parameters.json"), "make sweep-amplitude")
 
 
 def offset(corners, output, sigma):
