@@ -37,3 +37,8 @@ plot: layout
 # DRC, LVS, the planted layout fault and the amp's row
 amp-signoff: layout
 	signoff run signoff/amp.toml
+
+# The decimator through ORFS on sky130hd, then its violations and slack at the slow and fast corners
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
