@@ -56,3 +56,8 @@ sweep-amplitude: model-corners
 COMPARATOR_SIGMA_MV := 8.02
 sweep-offset: model-corners
 	$(PYTHON) -m model.sweep offset $(MODEL_RUNS)/spec/model/*/parameters.json --sigma-mv $(COMPARATOR_SIGMA_MV) --out doc/sweeps/offset.csv
+
+# The decimator through ORFS on sky130hd, then its violations and slack at the slow and fast corners
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
