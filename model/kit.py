@@ -117,7 +117,12 @@ def _corner_parameters(root, process):
 
 def mim_parameters(cap_corner):
     """Area capacitance (F/um^2) and edge growth (m) of cap_mim_m3_1 at a MIM corner (nom, low, high)."""
-    path = combined_root() / "continuous" / f"parameters_cap_{cap_corner}.spice"
+    return _mim_parameters(combined_root(), cap_corner)
+
+
+@functools.lru_cache(maxsize=None)
+def _mim_parameters(root, cap_corner):
+    path = root / "continuous" / f"parameters_cap_{cap_corner}.spice"
     parameters = dict(CORNER_SWITCHES, corner_factor=1.0, process_mc_factor=1.0)
     for entry in _joined(_read(path)).splitlines():
         entry = entry.strip()
@@ -154,8 +159,8 @@ def device_parameters(device, process, width, length):
 
 
 @functools.lru_cache(maxsize=None)
-def _device_parameters(root, device, process, width, length):
-    parameters = _corner_parameters(root, process)
+def _device_models(root, device, process):
+    """Subcircuit body, model name, instance-line values, type and bins of one kit device."""
     text = _joined(_read(_model_file(root, process)))
     match = re.search(rf"^\.subckt\s+{device}\s(.*?)^\.ends", text, re.M | re.I | re.S)
     if not match:
@@ -165,6 +170,21 @@ def _device_parameters(root, device, process, width, length):
     if not instance:
         raise KitError(f"{device} holds no transistor")
     base, overrides = instance.group(1), dict(_assignments(instance.group(2)))
+
+    bins = []
+    for model in re.finditer(rf"^\.model\s+{base}\.\d+\s+[np]mos(.*)$", text, re.M | re.I):
+        values = {name.lower(): value for name, value in _assignments(model.group(1))}
+        if any(limit not in values for limit in BIN_LIMITS):
+            continue
+        bins.append(({limit: float(values[limit]) for limit in BIN_LIMITS}, values))
+    kind = "n" if re.search(rf"^\.model\s+{base}\.\d+\s+nmos", text, re.M | re.I) else "p"
+    return body, base, overrides, kind, bins
+
+
+@functools.lru_cache(maxsize=None)
+def _device_parameters(root, device, process, width, length):
+    parameters = _corner_parameters(root, process)
+    body, base, overrides, kind, bins = _device_models(root, device, process)
 
     given = {"w": width, "l": length, "nf": 1.0, "mult": 1.0}
     local = dict(parameters, **given)
@@ -179,19 +199,14 @@ def _device_parameters(root, device, process, width, length):
                     pass            # mismatch terms the noise never reads
 
     size = {"l": length * LENGTH_UNIT, "w": width * LENGTH_UNIT}
-    for model in re.finditer(rf"^\.model\s+{base}\.\d+\s+[np]mos(.*)$", text, re.M | re.I):
-        values = {name.lower(): value for name, value in _assignments(model.group(1))}
-        if any(limit not in values for limit in BIN_LIMITS):
-            continue
-        limits = {limit: float(values[limit]) for limit in BIN_LIMITS}
+    for limits, values in bins:
         if (limits["lmin"] <= size["l"] < limits["lmax"]
                 and limits["wmin"] <= size["w"] < limits["wmax"]):
             break
     else:
         raise KitError(f"no {base} bin holds W = {width} um, L = {length} um")
 
-    result = {"device": device, "process": process, "model": base,
-              "type": "n" if re.search(rf"^\.model\s+{base}\.\d+\s+nmos", text, re.M | re.I) else "p"}
+    result = {"device": device, "process": process, "model": base, "type": kind}
     for name in NOISE_PARAMETERS:
         value = overrides.get(name, values.get(name))
         if value is None:
