@@ -28,8 +28,6 @@ CORNERS = {"tt": ("tt", "nom"), "slow_cold": ("ss", "high"), "fast_hot": ("ff", 
 # ALLOWANCES, uVrms
 KTC1_ALLOWANCE = 12.5
 WHITE1_ALLOWANCE = 8.45         # at fast_hot, where fu is highest
-FLICKER_PAIR_ALLOWANCE = 5.2
-FLICKER_LOAD_ALLOWANCE = 8.1
 
 # LOOP
 A1 = 0.5                        # Cs1/Ci1
@@ -45,16 +43,19 @@ INT2_FU_RATIO = 0.4 / 0.57      # int2's beta over int1's, as the noise deck sca
 # OP-AMP
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-TAIL = 16e-6                    # 8 units of 2 uA
+TAIL = 24e-6                    # 12 units of 2 uA
 PAIR_FINGERS = 4                # a side
 PAIR_WIDTH = 25.0               # um, each finger
 PAIR_LENGTH = 1.0
-LOAD_UNITS = 2                  # a side, and two more in the cmfb diode
+LOAD_UNITS = 3                  # a side, and two more in the cmfb diode
 MILLER_UNITS = 3
 X_NODE_SLOW_COLD = 0.27         # V, set by the output PMOS at 1.4 V (loop deck's .op)
 HEADROOM = 0.1                  # V beyond saturation
 HEADROOM_GUARD = 0.01           # the model's vdsat is within 5 %
 LOAD_STEP = 0.5                 # um, drawing grid of the load search
+PAIR_STEP = 2.5                 # um
+MILLER_STEP = 0.5               # um
+SIZING_ROUNDS = 8
 
 # INVERSION MODEL
 # Long-channel BSIM4 in saturation, Id = W ueff Cox Vgsteff (Vgsteff + 2 vt) / (2 Abulk L). The
@@ -382,9 +383,8 @@ def noise_terms(design=None, corner="tt", temp=TEMP_C):
 # SIZING
 
 
-def load_flicker(design, width, length):
-    trial = replace(design, load_width=width, load_length=length)
-    return math.sqrt(opamp_noise(trial, "tt")["flicker_load"]) * 1e6
+def worst_noise(design):
+    return max(noise_terms(design, corner)["input"] for corner in CORNERS)
 
 
 def load_headroom(design, width, length):
@@ -395,39 +395,36 @@ def load_headroom(design, width, length):
 
 
 def load_size(design):
-    """Load unit of least gate area within its flicker share and the headroom rule.
+    """Load unit of least gate area within the headroom rule that keeps the worst total within the aim.
 
-    Six units hang on cmc (four loads and the CMFB diode), so the least area also keeps the
-    diode pole of the common-mode loop highest.
+    The headroom rule fixes the loads' aspect but not their area, so they take what the aim leaves
+    once Cc has its white share and the pair its noise minimum. Eight units hang on cmc (six loads
+    and the CMFB diode), so the least area also keeps the diode pole of the common-mode loop highest.
     """
     steps = np.arange(1.0, 12.0 + 1e-9, LOAD_STEP)
-    best = None
-    for width in steps:
-        for length in steps:
-            area = width * length
-            if best is not None and area >= best[0]:
-                continue
-            if load_headroom(design, width, length) < HEADROOM + HEADROOM_GUARD:
-                continue
-            if load_flicker(design, width, length) <= FLICKER_LOAD_ALLOWANCE:
-                best = (area, float(width), float(length))
-    if best is None:
-        raise ValueError("no NMOS load meets its flicker share within the headroom")
-    return best[1], best[2]
+    units = sorted((width * length, float(width), float(length)) for width in steps for length in steps)
+    for _, width, length in units:
+        if load_headroom(design, width, length) < HEADROOM + HEADROOM_GUARD:
+            continue
+        if worst_noise(replace(design, load_width=width, load_length=length)) <= NOISE_AIM_UV:
+            return width, length
+    raise ValueError("no NMOS load keeps the total within the aim and the headroom")
 
 
 def pair_size(design):
-    """Narrowest pair finger of PAIR_LENGTH within the pair's flicker share."""
-    for width in np.arange(5.0, 100.0 + 1e-9, 2.5):
-        trial = replace(design, pair_width=float(width))
-        if math.sqrt(opamp_noise(trial, "tt")["flicker_pair"]) * 1e6 <= FLICKER_PAIR_ALLOWANCE:
-            return float(width)
-    raise ValueError("no pair finger meets its flicker share")
+    """Pair finger of PAIR_LENGTH with the least worst-corner total.
+
+    In weak inversion a wider finger adds little gm, while its gate capacitance divides the
+    input with the network's, so the total has a minimum. Ties go to the narrower finger.
+    """
+    widths = np.arange(5.0, 100.0 + 1e-9, PAIR_STEP)
+    totals = [worst_noise(replace(design, pair_width=float(width))) for width in widths]
+    return float(widths[int(np.argmin(totals))])
 
 
 def miller_size(design):
     """Smallest MIM unit for the folded white share at fast_hot, with fu over FU_FLOOR at slow_cold."""
-    for side in np.arange(10.0, 30.0 + 1e-9, 0.5):
+    for side in np.arange(10.0, 30.0 + 1e-9, MILLER_STEP):
         trial = replace(design, miller_side=float(side))
         if noise_terms(trial, "fast_hot")["white1"] > WHITE1_ALLOWANCE:
             continue
@@ -456,29 +453,53 @@ def output_stage(design):
     return iq_min, ceil_to(iq_min / (1 - IQ_WINDOW), 1e-6)
 
 
-def size():
+def size(start=None):
+    """Cs1 from its kT/C share, then Cc, loads and pair in turn until a round changes nothing.
+
+    Each part's rule reads the other two, so the rounds start from `start` (the drawn sizes
+    unless given) and stop at the first design that repeats.
+    """
     cs1 = ceil_to(ktc_v2(1.0, TEMP_C, OSR) / (KTC1_ALLOWANCE * 1e-6) ** 2, CAP_STEP)
-    design = Design(cs1=cs1)
-    design = replace(design, pair_width=pair_size(design))
-    design = replace(design, **dict(zip(("load_width", "load_length"), load_size(design))))
-    design = replace(design, miller_side=miller_size(design))
+    design = replace(start or Design(), cs1=cs1)
+    for _ in range(SIZING_ROUNDS):
+        previous = design
+        design = replace(design, miller_side=miller_size(design))
+        design = replace(design, **dict(zip(("load_width", "load_length"), load_size(design))))
+        design = replace(design, pair_width=pair_size(design))
+        if design == previous:
+            break
+    else:
+        raise ValueError(f"the sizes still move after {SIZING_ROUNDS} rounds")
     iq_min, iq = output_stage(design)
     cc = MILLER_UNITS * mim_capacitance(design.miller_side, "nom")
     return {"design": design, "cs1": cs1, "ci1": cs1 / A1, "cs2": cs1 * CS2_OVER_CS1,
             "ci2": cs1 * CS2_OVER_CS1 / A2, "cc": cc, "tail": design.tail, "iq_min": iq_min, "iq": iq,
             "slew": design.tail / 2 / cc,
-            "load_headroom": load_headroom(design, design.load_width, design.load_length)}
+            "load_headroom": load_headroom(design, design.load_width, design.load_length),
+            "worst": worst_noise(design)}
+
+
+def part_sizes(design):
+    cc = MILLER_UNITS * mim_capacitance(design.miller_side, "nom")
+    return {
+        "input pair": f"{PAIR_FINGERS} x {design.pair_width:g}/{design.pair_length:g} um a side",
+        "NMOS loads": f"{LOAD_UNITS} x {design.load_width:g}/{design.load_length:g} um a side",
+        "Cc": f"{MILLER_UNITS} x {design.miller_side:g} um MIM, {cc * 1e12:.2f} pF",
+        "slew": f"{design.tail / 2 / cc / 1e6:.1f} V/us a side",
+    }
 
 
 def main():
+    drawn = Design()
     sizes = size()
     design = sizes["design"]
     quantization = quantization_noise_rms() * 1e6
     signal_rms = FULL_SCALE * 10 ** (SIGNAL_DBFS / 20) / math.sqrt(2)
 
-    print(f"Noise at {TEMP_C:.0f} C, OSR {OSR}, {BAND[0]:.0f} Hz to {BAND[1]:.0f} Hz, input-referred, uVrms")
+    print(f"Noise of the drawn op-amp at {TEMP_C:.0f} C, OSR {OSR}, {BAND[0]:.0f} Hz to {BAND[1]:.0f} Hz, "
+          f"input-referred, uVrms")
     columns = list(CORNERS)
-    terms = {corner: noise_terms(design, corner) for corner in columns}
+    terms = {corner: noise_terms(drawn, corner) for corner in columns}
     rows = [
         ("kT/C of int1", "ktc1"),
         ("op-amp flicker", "flicker1"),
@@ -495,20 +516,23 @@ def main():
     print(f"  {'white density, nV/rtHz':<26}" + "".join(f"{terms[c]['white_density_nv']:11.1f}" for c in columns))
     print(f"  {'fu of int1, MHz':<26}" + "".join(f"{terms[c]['fu1'] / 1e6:11.2f}" for c in columns))
     worst = max(terms[corner]["input"] for corner in columns)
-    print(f"  worst {worst:.1f} uV against {NOISE_TARGET_UV:.0f} (aim {NOISE_AIM_UV:.0f}, limit {THERMAL_LIMIT_UV:.0f})")
+    print(f"  worst {worst:.2f} uV against {NOISE_TARGET_UV:.0f} (aim {NOISE_AIM_UV:.0f}, limit {THERMAL_LIMIT_UV:.0f})")
     print(f"  ideal quantization {quantization:.1f} uV, SNDR at {SIGNAL_DBFS:.0f} dBFS "
           f"{sndr_db(signal_rms, rss([worst, quantization]) * 1e-6):.1f} dB, limit {SNDR_LIMIT_DB:.0f} dB")
 
-    print("\nSizes")
+    print("\nSizes from the budget's rules, the drawn ones in brackets where they differ")
+    sized, as_drawn = part_sizes(design), part_sizes(drawn)
+    parts = {name: value if value == as_drawn[name] else f"{value} (drawn {as_drawn[name]})"
+             for name, value in sized.items()}
     size_rows = [
         ("Cs1, Ci1", f"{sizes['cs1'] * 1e12:.2f} pF, {sizes['ci1'] * 1e12:.2f} pF"),
         ("Cs2, Ci2", f"{sizes['cs2'] * 1e12:.2f} pF, {sizes['ci2'] * 1e12:.2f} pF"),
-        ("input pair", f"{PAIR_FINGERS} x {design.pair_width:g}/{design.pair_length:g} um a side"),
-        ("NMOS loads", f"{LOAD_UNITS} x {design.load_width:g}/{design.load_length:g} um a side, "
-                       f"{sizes['load_headroom'] * 1e3:.0f} mV of vdsat margin at slow_cold"),
-        ("Cc", f"{MILLER_UNITS} x {design.miller_side:g} um MIM, {sizes['cc'] * 1e12:.2f} pF"),
-        ("tail current", f"{sizes['tail'] * 1e6:.0f} uA, slew {sizes['slew'] / 1e6:.1f} V/us a side"),
+        ("input pair", parts["input pair"]),
+        ("NMOS loads", f"{parts['NMOS loads']}, {sizes['load_headroom'] * 1e3:.0f} mV of vdsat margin at slow_cold"),
+        ("Cc", parts["Cc"]),
+        ("tail current", f"{sizes['tail'] * 1e6:.0f} uA, slew {parts['slew']}"),
         ("Iq", f"{sizes['iq'] * 1e6:.0f} uA a side ({sizes['iq_min'] * 1e6:.1f} uA for the second pole)"),
+        ("worst total", f"{sizes['worst']:.2f} uV"),
     ]
     for name, value in size_rows:
         print(f"  {name:<24}{value}")

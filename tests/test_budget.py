@@ -1,5 +1,7 @@
 import math
+import re
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +9,8 @@ import pytest
 from model import budget, kit
 
 KT70 = 1.380649e-23 * 343.15
+
+OPAMP = Path(__file__).resolve().parent.parent / "cells" / "opamp.sp"
 
 # NOISE DECK TERMS, uVrms
 # signoff sim signoff/modulator.toml noise --corner C, schematic, at 70 C, on the sizes of the
@@ -213,6 +217,20 @@ def test_quantization_near_first_cut():
     assert 8.0 < budget.quantization_noise_rms() * 1e6 < 14.0
 
 
+def drawn_devices(prefix):
+    """W and L of every opamp.sp device whose name starts with prefix."""
+    pattern = rf"^{prefix}\w*\s.*?\bw=([\d.]+) l=([\d.]+)"
+    return [(float(w), float(l)) for w, l in re.findall(pattern, OPAMP.read_text(), re.M)]
+
+
+def test_design_is_the_drawn_op_amp():
+    drawn = budget.Design()
+    assert drawn_devices("xmt") == [(4.0, 2.0)] * round(budget.TAIL / 2e-6)
+    assert drawn_devices("xmip") == [(drawn.pair_width, drawn.pair_length)] * budget.PAIR_FINGERS
+    assert drawn_devices("xmlp") == [(drawn.load_width, drawn.load_length)] * budget.LOAD_UNITS
+    assert drawn_devices("xccp") == [(drawn.miller_side, drawn.miller_side)] * budget.MILLER_UNITS
+
+
 def test_sizes_are_the_drawn_ones():
     sizes = budget.size()
     design = sizes["design"]
@@ -222,17 +240,40 @@ def test_sizes_are_the_drawn_ones():
     assert sizes["ci2"] == pytest.approx(0.5e-12)
     assert (design.pair_width, design.pair_length) == (25.0, 1.0)
     assert (design.load_width, design.load_length) == (6.0, 6.0)
-    assert design.miller_side == 17.5
-    assert sizes["cc"] == pytest.approx(1.87e-12, rel=0.01)
     assert sizes["slew"] >= 4e6
     assert sizes["load_headroom"] >= budget.HEADROOM
     assert budget.loop_fu_at(design, "slow_cold", 0.0) >= budget.FU_FLOOR
 
 
-def test_sized_design_meets_the_target_everywhere():
+@pytest.mark.xfail(strict=True, reason="the white share at fast_hot asks for 3 x 18 um (1.98 pF); "
+                                       "3 x 17.5 um (1.87 pF) is drawn and folds 8.53 uV against 8.45")
+def test_miller_unit_is_the_drawn_one():
+    sizes = budget.size()
+    assert sizes["design"].miller_side == 17.5
+    assert sizes["cc"] == pytest.approx(1.87e-12, rel=0.01)
+
+
+def test_sizing_does_not_depend_on_its_start():
+    start = budget.Design(pair_width=10.0, load_width=2.0, load_length=2.0, miller_side=12.0)
+    assert budget.size(start)["design"] == budget.size()["design"]
+
+
+def test_sized_design_meets_the_aim_everywhere():
+    sizes = budget.size()
+    assert sizes["worst"] == pytest.approx(budget.worst_noise(sizes["design"]))
+    assert sizes["worst"] <= budget.NOISE_AIM_UV
+
+
+def test_drawn_design_meets_the_target_everywhere():
+    assert budget.worst_noise(budget.Design()) <= budget.NOISE_TARGET_UV
+
+
+def test_pair_has_a_noise_minimum():
+    # gate capacitance on the virtual ground outgrows the pair's gm in weak inversion
     design = budget.size()["design"]
-    worst = max(budget.noise_terms(design, corner)["input"] for corner in budget.CORNERS)
-    assert worst <= budget.NOISE_TARGET_UV
+    best = budget.worst_noise(design)
+    for width in (design.pair_width - budget.PAIR_STEP, design.pair_width + budget.PAIR_STEP, 50.0):
+        assert budget.worst_noise(replace(design, pair_width=width)) > best
 
 
 def test_longer_loads_lower_the_flicker():
@@ -244,5 +285,5 @@ def test_longer_loads_lower_the_flicker():
 def test_main_prints_table(capsys):
     budget.main()
     output = capsys.readouterr().out
-    for label in ("Cs1", "Cs2", "input pair", "NMOS loads", "Cc", "tail current", "Iq", "SNDR", "fast_hot"):
+    for label in ("Cs1", "Cs2", "input pair", "NMOS loads", "Cc", "tail current", "Iq", "SNDR", "fast_hot", "drawn"):
         assert label in output
