@@ -13,21 +13,25 @@ KT70 = 1.380649e-23 * 343.15
 OPAMP = Path(__file__).resolve().parent.parent / "cells" / "opamp.sp"
 
 # NOISE DECK TERMS, uVrms
-# signoff sim signoff/modulator.toml noise --corner C, schematic, at 70 C, on the sizes of the
-# commit "Noise sizing: 6/6 NMOS loads and CMFB diode, 1.87 pF Miller cap"
+# signoff sim signoff/modulator.toml noise --corner tt,slow_cold,fast_hot -j 2, after make layout,
+# on commit aef011d: extracted amp with the 12-unit tail and three loads a side, at 70 C
 BENCH = {
-    "tt": {"ktc1": 12.168, "flicker1": 10.194, "white1": 7.9786, "int2": 1.336, "input": 17.816},
-    "slow_cold": {"ktc1": 12.168, "flicker1": 9.5387, "white1": 7.485, "int2": 1.3194, "input": 17.228},
-    "fast_hot": {"ktc1": 12.168, "flicker1": 14.282, "white1": 8.5038, "int2": 1.4285, "input": 20.649},
+    "tt": {"ktc1": 12.168, "flicker1": 9.2309, "white1": 7.9584, "int2": 1.3188, "input": 17.273},
+    "slow_cold": {"ktc1": 12.168, "flicker1": 8.562, "white1": 7.504, "int2": 1.3034, "input": 16.714},
+    "fast_hot": {"ktc1": 12.168, "flicker1": 13.573, "white1": 8.4594, "int2": 1.4113, "input": 20.146},
 }
 
 # SINGLE DEVICES AT 70 C, tt
-# Diode-connected kit devices, .noise of the drain current at 1 kHz and 1 MHz (signoff sim at tt,
-# 70 C, schematic): W, L, Id, gm/Id, flicker at 1 kHz and channel noise, A^2/Hz
+# One kit device, diode-connected on an ideal current source. Its drain current noise is the
+# drain voltage noise of .noise times gm + gds from .op, read at 1 kHz for flicker and at 1 MHz,
+# less that flicker carried on as f^-EF, for channel noise. signoff sim --corner tt --at temp=70
+# --schematic on a deck of that circuit, commit aef011d, which gives the first three rows exactly as
+# they were first typed in. W, L, Id, gm/Id, flicker at 1 kHz and channel noise, A^2/Hz
 DEVICES = [
     (budget.NFET, 6.0, 6.0, 4e-6, 9.82, 44.45e-24, 1.712e-24),
     (budget.NFET, 8.0, 2.0, 4e-6, 16.02, 213.8e-24, 2.556e-24),
     (budget.PFET, 25.0, 1.0, 2e-6, 15.49, 9.15e-24, 0.390e-24),
+    (budget.PFET, 25.0, 1.0, 3e-6, 15.06, 17.86e-24, 0.615e-24),     # pair finger on the 12-unit tail
 ]
 
 
@@ -194,9 +198,10 @@ def test_budget_predicts_the_noise_deck(corner):
 
 def test_load_headroom_against_slow_cold():
     # vds - vdsat of the loads in a copy of the loop deck that prints each device (signoff sim at
-    # slow_cold, schematic): 0.115 V for 6/6 um, 0.180 V for the earlier 8/2 um
+    # slow_cold, --schematic): 0.113 V for the lowest of the six 6/6 um loads with the 12-unit tail
+    # (commit aef011d), 0.180 V for the earlier 8/2 um loads with the 8-unit tail, both near 4 uA a unit
     design = budget.Design()
-    assert budget.load_headroom(design, 6.0, 6.0) == pytest.approx(0.115, abs=0.01)
+    assert budget.load_headroom(design, 6.0, 6.0) == pytest.approx(0.113, abs=0.01)
     assert budget.load_headroom(design, 8.0, 2.0) == pytest.approx(0.180, abs=0.01)
 
 
