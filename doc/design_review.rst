@@ -156,7 +156,7 @@ Review of the first circuit
 
 The first circuit met every locked transistor row on its schematic at three corners. It was
 reviewed again from its netlists, benches and waveforms, with short runs where a case needed a
-figure, and the review of the changes that followed added R22 to R25. Runs named below are
+figure, and the review of the changes that followed added R22 to R26. Runs named below are
 ``signoff sim signoff/modulator.toml BENCH --corner C`` on the extracted amp and bootswitch
 after the noise sizing, unless a row says otherwise. The CI figures are in the README.
 
@@ -271,3 +271,10 @@ after the noise sizing, unless a row says otherwise. The CI figures are in the R
        whole-modulator decks now count from cycle 64. The untrimmed offset comes from the
        start-up bench's own mismatch runs, with the DAC alternating for 32 cycles after 150 us.
      - README, CPU time of each bench
+   * - R26
+     - medium
+     - An agreement run at -0.15 V would be printed under a locked row that reads 0.2 V.
+     - The agreement bench runs the whole modulator at 0.2 V and starts the model from the
+       transistor run's integrator outputs at cycle 64, the first counted cycle, over the same
+       256 cycles.
+     - ``agreement`` bench, ``agreement`` row
