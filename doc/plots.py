@@ -71,25 +71,28 @@ def model_spectrum(out, corner="tt"):
     figure.savefig(out, dpi=100)
 
 
+def printed(folder, name):
+    for line in (folder / "run.log").read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == name and fields[1] == "=":
+            return float(fields[2])
+    raise ValueError(f"{folder}: no {name} in run.log")
+
+
 def loop_gain(out, folders):
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.8), sharex=True)
+    figure, axis = plt.subplots(figsize=SIZE)
     for folder in folders:
         corner = folder.name
         data = np.loadtxt(folder / "loop_gain.txt")
-        freq, gain_db, phase = data[:, 0], data[:, 1], data[:, 2]
-        phase = phase - 360 * np.ceil(phase / 360)
-        color = CORNER_STYLE.get(corner)
-        top.semilogx(freq, gain_db, color=color, label=corner)
-        bottom.semilogx(freq, phase, color=color)
-    top.axhline(0, color="0.5", linewidth=0.8)
-    bottom.axhline(-180, color="0.5", linewidth=0.8)
-    top.set_ylabel("|T| (dB)")
-    bottom.set_ylabel("phase (deg)")
-    bottom.set_xlabel("frequency (Hz)")
-    top.set_title("Differential loop gain, first integrator in p2, extracted amp")
-    top.legend()
-    for axis in (top, bottom):
-        axis.grid(True, linewidth=0.3)
+        label = (f"{corner}: fu {printed(folder, 'fu_mhz'):.2f} MHz, "
+                 f"PM {printed(folder, 'phase_margin_deg'):.1f} deg")
+        axis.semilogx(data[:, 0], data[:, 1], color=CORNER_STYLE.get(corner), label=label)
+    axis.axhline(0, color="0.5", linewidth=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("|T| (dB)")
+    axis.set_title("Differential loop gain, first integrator in p2, extracted amp")
+    axis.grid(True, linewidth=0.3)
+    axis.legend()
     figure.tight_layout()
     figure.savefig(out, dpi=100)
 
