@@ -12,6 +12,11 @@ test:
 modulator: layout
 	signoff sim $(CONFIG) modulator --corner tt
 
+# Decimator words against the model, and its reset test, in Icarus
+.PHONY: decimator
+decimator:
+	$(PYTHON) benches/decimator/run.py
+
 budget:
 	$(PYTHON) -m model.budget
 
