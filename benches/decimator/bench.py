@@ -9,7 +9,7 @@ from model import loop
 from model.decimator import FULL_SCALE, RATIO, decimate
 
 PERIOD_FS = 976_562_500         # 1.024 MHz
-BIT_DELAY_NS = (5, 40)          # bit change after clk rises, as the phases bench bounds it
+BIT_DELAY_NS = (5, 40)          # bit change after clk rises, range of the phases rows
 SEED = 7
 REPORTED = 10                   # mismatches logged in full
 

@@ -1,4 +1,4 @@
-// Reset test of the decimator: unknown inputs, rst_n asserted with the clock running.
+// Reset test for the decimator, from unknown inputs with the clock running.
 module reset_test;
 
   localparam realtime Period = 976.5625;  // ns, 1.024 MHz

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 RTL = ROOT / "rtl" / "decimator.sv"
-TIMESCALE = "+timescale+1ns/1fs\n"
+TIMESCALE = "+timescale+1ns/1fs\n"      # the RTL has no `timescale of its own
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$", re.MULTILINE)
 
 
@@ -23,7 +23,7 @@ def execute(command, folder, log, env=None):
         result = subprocess.run(command, cwd=folder, env=env, stdout=handle, stderr=subprocess.STDOUT)
     text = (folder / log).read_text()
     if result.returncode != 0:
-        sys.stdout.write(text[-3000:])
+        sys.stderr.write(text[-3000:])
         raise BenchError(f"{command[0]} exited with {result.returncode}, see {folder / log}")
     return text
 
