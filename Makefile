@@ -12,11 +12,6 @@ test:
 modulator: layout
 	signoff sim $(CONFIG) modulator --corner tt
 
-# Decimator words against the model, and its reset test, in Icarus
-.PHONY: decimator
-decimator:
-	$(PYTHON) benches/decimator/run.py
-
 budget:
 	$(PYTHON) -m model.budget
 
@@ -61,6 +56,11 @@ sweep-amplitude: model-corners
 COMPARATOR_SIGMA_MV := 8.02
 sweep-offset: model-corners
 	$(PYTHON) -m model.sweep offset $(MODEL_RUNS)/spec/model/*/parameters.json --sigma-mv $(COMPARATOR_SIGMA_MV) --out doc/sweeps/offset.csv
+
+# Decimator words against the model, and its reset test, in Icarus
+.PHONY: decimator
+decimator:
+	$(PYTHON) benches/decimator/run.py
 
 # The decimator through ORFS on sky130hd, then its violations and slack at the slow and fast corners
 .PHONY: flow
