@@ -57,6 +57,11 @@ COMPARATOR_SIGMA_MV := 8.02
 sweep-offset: model-corners
 	$(PYTHON) -m model.sweep offset $(MODEL_RUNS)/spec/model/*/parameters.json --sigma-mv $(COMPARATOR_SIGMA_MV) --out doc/sweeps/offset.csv
 
+# Decimator words against the model, and its reset test, in Icarus
+.PHONY: decimator
+decimator:
+	$(PYTHON) benches/decimator/run.py
+
 # The decimator through ORFS on sky130hd, then its violations and slack at the slow and fast corners
 .PHONY: flow
 flow:
