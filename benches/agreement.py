@@ -14,7 +14,7 @@ from model.blocks import BlockError, block_parameters, describe, environment, ru
 
 DECK = "benches/agreement.sp"
 DELAY = 10e-6                   # first rising clock edge
-START = 64
+START = 32
 COUNT = 256
 DC_INPUT = 0.2
 

@@ -25,12 +25,12 @@ xc3p 0 l3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xc3n 0 l3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * KICK
-* A 1 V step through 15 fF into each output, 10 ns after the clock falls into cycle 100's
+* A 1 V step through 15 fF into each output, 10 ns after the clock falls into cycle 40's
 * integration phase, moves the output common mode by about 20 mV before the loop answers.
 * The copy carries the same capacitors from a quiet node.
-.param tkick={10u+100.5/fclk+10n}
-.csparam kick_time = {10u+100.5/fclk+10n}
-.csparam tstop = {10u+101.5/fclk}
+.param tkick={10u+40.5/fclk+10n}
+.csparam kick_time = {10u+40.5/fclk+10n}
+.csparam tstop = {10u+41.5/fclk}
 vkick kick 0 pwl(0 0 {tkick} 0 {tkick+1n} 1)
 vquiet quiet 0 0
 xckp outp kick sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6

@@ -1,6 +1,6 @@
 first integrator held in its integration phase, loop gain by Tian probes and op-amp noise
 .param sampling=0
-.csparam tstop = 151.5u
+.csparam tstop = 40.18u
 .include benches/int1_loop.sp
 
 .control

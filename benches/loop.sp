@@ -109,7 +109,9 @@ foreach n $boosted_load
   save v({$n}.top) v({$n}.bottom)
 end
 
-* START-UP, ENDING LATE IN THE HELD PHASE OF CYCLE 144
+* START-UP, ENDING LATE IN THE HELD PHASE OF CYCLE 30
+* Thirty cycles settle the bias, the battery and the CMFB. The .op check below stops the deck
+* where they have not.
 tran 10n $&tstop
 let last = length(time) - 1
 let value = v(vgp)[last]

@@ -1,3 +1,3 @@
-modulator, 0.2 V differential DC input, 64 start-up and 256 counted cycles
+modulator, 0.2 V differential DC input, 32 start-up and 256 counted cycles
 .include benches/modulator_dc.sp
 .end

@@ -20,16 +20,16 @@ set num_threads=1
 option reltol=1e-4
 set wr_singlescale
 save v(bit) v(vdd) v(vrefp_board) v(vrefn_board) v(prm_ibias) i(vsup) i(vrefp_src) i(vrefn_src)
-tran 10n 322.55u
+tran 10n 291.30u
 
 * POWER OVER THE COUNTED CYCLES
-meas tran isup avg i(vsup) from=72.5u to=322.5u
-meas tran irefp avg i(vrefp_src) from=72.5u to=322.5u
-meas tran irefn avg i(vrefn_src) from=72.5u to=322.5u
-meas tran vsupply find v(vdd) at=322.25u
-meas tran vpos find v(vrefp_board) at=322.25u
-meas tran vneg find v(vrefn_board) at=322.25u
-meas tran ibench find v(prm_ibias) at=322.25u
+meas tran isup avg i(vsup) from=41.25u to=291.25u
+meas tran irefp avg i(vrefp_src) from=41.25u to=291.25u
+meas tran irefn avg i(vrefn_src) from=41.25u to=291.25u
+meas tran vsupply find v(vdd) at=291.0u
+meas tran vpos find v(vrefp_board) at=291.0u
+meas tran vneg find v(vrefn_board) at=291.0u
+meas tran ibench find v(prm_ibias) at=291.0u
 let power = vsupply*(-isup) + vpos*abs(irefp) + vneg*abs(irefn) + vsupply*ibench
 let power_uw = power*1e6
 echo "power_uw = $&power_uw"

@@ -1,4 +1,4 @@
-modulator, 4 kHz tone at -6 dBFS, 64 start-up and 256 counted cycles
+modulator, 4 kHz tone at -6 dBFS, 32 start-up and 256 counted cycles
 .include benches/board.sp
 .include benches/clock.sp
 .include cells/integrator.sp
@@ -23,7 +23,7 @@ set num_threads=1
 option reltol=1e-4
 set wr_singlescale
 save v(bit)
-tran 10n 322.55u
+tran 10n 291.30u
 
 wrdata bit.txt v(bit)
 .endc

@@ -1,4 +1,4 @@
-modulator at zero input from power-up, 64 start-up and 256 counted cycles
+modulator at zero input from power-up, 32 start-up and 256 counted cycles
 .include benches/board.sp
 .include benches/clock.sp
 .include cells/integrator.sp
@@ -21,12 +21,12 @@ set num_threads=1
 option reltol=1e-4
 set wr_singlescale
 save v(bit) v(xdut.d1) v(xdut.d0)
-tran 10n 322.55u
+tran 10n 291.30u
 
 * DAC DECODING
 * min(d1, d0) over the whole run: both high would short vrefp to vrefn.
 let both = (v(xdut.d1) + v(xdut.d0) - abs(v(xdut.d1) - v(xdut.d0)))/2
-meas tran dac_overlap_v max both from=10u to=322.5u
+meas tran dac_overlap_v max both from=10u to=291.25u
 echo "dac_overlap_v = $&dac_overlap_v"
 
 wrdata bit.txt v(bit)

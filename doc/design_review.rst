@@ -268,13 +268,18 @@ after the noise sizing, unless a row says otherwise. The CI figures are in the R
      - A slow_cold run of the whole modulator (``signoff sim ... modulator --corner
        slow_cold``, schematic, before the noise sizing) gave a density of 0.699219 over 256
        cycles counted from any cycle from 16 to 160, and 0.703125 from cycle 8. The
-       whole-modulator decks now count from cycle 64. The untrimmed offset comes from the
-       start-up bench's own mismatch runs, with the DAC alternating for 32 cycles after 150 us.
+       whole-modulator decks count from cycle 32, the agreement bench's too. The untrimmed
+       offset comes from the start-up bench's own mismatch runs, with the DAC alternating for
+       32 cycles after 150 us. The small-signal decks start up over 30 clock cycles instead of
+       150 us, and their .op check still stops a deck whose bias has not settled. At slow_cold
+       and fast_hot the gain, fu and noise figures did not move, and the margins moved by at
+       most 0.5 degrees (``signoff sim ... loop_int1_p1 loop_int2_p1 loop_int2_p2 noise``). The
+       CM kick lands in cycle 40 instead of 100.
      - README, CPU time of each bench
    * - R26
      - medium
      - An agreement run at -0.15 V would be printed under a locked row that reads 0.2 V.
      - The agreement bench runs the whole modulator at 0.2 V and starts the model from the
-       transistor run's integrator outputs at cycle 64, the first counted cycle, over the same
+       transistor run's integrator outputs at cycle 32, the first counted cycle, over the same
        256 cycles.
      - ``agreement`` bench, ``agreement`` row

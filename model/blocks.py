@@ -21,8 +21,8 @@ SUPPLIED = ("amp", "bootswitch", "bias", "comparator", "phases", "dac_driver", "
 DRAWN = ("amp",)
 
 # BLOCK DECKS
-INT1_DECK = "benches/model_int1.sp"
-INT2_DECK = "benches/model_int2.sp"
+INT1_DECK = "benches/int1_p2.sp"
+INT2_DECK = "benches/int2_p2.sp"
 SLEW_DECK = "benches/model_slew.sp"
 COMPARATOR_DECK = "benches/comparator.sp"
 PHASES_DECK = "benches/phases.sp"

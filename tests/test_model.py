@@ -112,7 +112,7 @@ def test_swing_clips_the_integrator():
 
 # BLOCK RUNS
 def test_flatten_drops_supplied_cells_and_keeps_levels():
-    text = flatten("benches/model_int1.sp")
+    text = flatten("benches/int1_p2.sp")
     assert ".subckt integrator" in text.lower() or ".subckt int_network" in text.lower()
     assert ".subckt amp " not in text
     assert ".include" not in text.lower()
