@@ -22,6 +22,17 @@ SIZE = (6.0, 3.6)
 CORNER_STYLE = {"tt": "C0", "slow_cold": "C1", "fast_hot": "C3"}
 
 
+def finish(figure, axis, out, xlabel, ylabel, title):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, linewidth=0.3)
+    if axis.get_legend_handles_labels()[0]:
+        axis.legend()
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+
+
 def rows(path):
     with path.open() as handle:
         lines = [line for line in handle if not line.startswith("#")]
@@ -38,13 +49,8 @@ def sndr_against_level(out):
             level, sndr = zip(*points)
             axis.plot(level, sndr, marker=".", color=CORNER_STYLE[corner], label=corner)
     axis.axhline(72, color="0.5", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("input level (dBFS)")
-    axis.set_ylabel("SNDR, 20 Hz to 4 kHz (dB)")
-    axis.set_title("Model SNDR against input level, 1 kHz tone")
-    axis.grid(True, linewidth=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(out, dpi=100)
+    finish(figure, axis, out, "input level (dBFS)", "SNDR, 20 Hz to 4 kHz (dB)",
+           "Model SNDR against input level, 1 kHz tone")
 
 
 def model_spectrum(out, corner="tt"):
@@ -63,12 +69,8 @@ def model_spectrum(out, corner="tt"):
     axis.axvspan(20, 4000, color="0.9", zorder=0)
     axis.set_xlim(10, params.fs / 2)
     axis.set_ylim(-170, 5)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("power per bin (dBFS)")
-    axis.set_title(f"Model bitstream at -6 dBFS, {corner}, 65536 points, Hann")
-    axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=100)
+    finish(figure, axis, out, "frequency (Hz)", "power per bin (dBFS)",
+           f"Model bitstream at -6 dBFS, {corner}, 65536 points, Hann")
 
 
 def printed(folder, name):
@@ -88,13 +90,8 @@ def loop_gain(out, folders):
                  f"PM {printed(folder, 'phase_margin_deg'):.1f} deg")
         axis.semilogx(data[:, 0], data[:, 1], color=CORNER_STYLE.get(corner), label=label)
     axis.axhline(0, color="0.5", linewidth=0.8)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("|T| (dB)")
-    axis.set_title("Differential loop gain, first integrator in p2, extracted amp")
-    axis.grid(True, linewidth=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(out, dpi=100)
+    finish(figure, axis, out, "frequency (Hz)", "|T| (dB)",
+           "Differential loop gain, first integrator in p2, extracted amp")
 
 
 def main():

@@ -90,25 +90,25 @@ The kit's MIM has no local mismatch (its mim parameter is a global process one),
 
 Every mismatch row of the switch and logic cells holds over its 30 runs (10 fixed seeds at each corner, CI run, schematic except the bootswitch). The worst figures are a comparator hysteresis of -0.031 to 0.031 mV, a non-overlap of 5.42 ns, p1d and p2d delays of 2.21 to 4.62 ns, an integration window of 476.4 ns, a bit change 6.58 to 15.83 ns after clk, a switch settling of 19.05 ns with a worst device voltage of 1.624 V on the extracted bootswitch, and 0.92 mV where d1 and d0 could overlap.
 
-The noise estimate at 70 C splits as follows, in uVrms (`signoff sim signoff/modulator.toml noise --corner C`, schematic amp with the 8-unit tail, before the tail change). The error budget's figure (`make budget`) stands in brackets.
+The noise estimate at 70 C splits as follows, in uVrms (`signoff sim signoff/modulator.toml noise --corner tt,slow_cold,fast_hot`, extracted amp with the 12-unit tail, commit aef011d). The error budget's figure for the drawn op-amp (`make budget`) stands in brackets.
 
 | term | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | kT/C of int1 | 12.2 (12.2) | 12.2 (12.2) | 12.2 (12.2) |
-| op-amp flicker, with the off top-plate switch | 10.2 (9.9) | 9.5 (9.4) | 14.3 (14.2) |
-| op-amp white, folded over fu | 8.0 (7.8) | 7.5 (7.4) | 8.5 (8.4) |
+| op-amp flicker, with the off top-plate switch | 9.2 (8.7) | 8.6 (8.2) | 13.6 (13.4) |
+| op-amp white, folded over fu | 8.0 (8.0) | 7.5 (7.5) | 8.5 (8.5) |
 | int2 | 1.3 (1.3) | 1.3 (1.3) | 1.4 (1.4) |
-| total | 17.8 (17.6) | 17.2 (17.1) | 20.6 (20.6) |
+| total | 17.3 (17.0) | 16.7 (16.5) | 20.1 (20.0) |
 
-Within the flicker term the 6/6 um NMOS loads give about 8 uV and the input pair about 5 uV at every corner. The rest is the p1 top-plate switch, which is off in p2 between the virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so it reads as a 1/f^2 density at the input: about 10 uV at fast_hot, where it leaks most, 2.7 uV at tt and 0.7 uV at slow_cold. In the circuit each p1 clears that charge, and without it fast_hot would read about 18 uV. The estimate therefore errs high. The .noise density already contains the 100 Ohm reference resistors and the bias cell, because they are in the analysed circuit. The second integrator's density is taken as the first's, since it is the same op-amp cell, and its fu is scaled by its feedback factor. The 12-unit tail lowered the totals to 17.3, 16.7 and 20.1 uVrms (CI run), and the budget still describes the 8-unit tail (`signoff/pending`).
+Within the flicker term the 6/6 um loads give about 6.7 uV and the pair about 4.9 uV at every corner. The rest is the p1 top-plate switch, which is off in p2 between the virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so it reads as a 1/f^2 density at the input: about 10 uV at fast_hot, where it leaks most, 2.7 uV at tt and 0.7 uV at slow_cold. In the circuit each p1 clears that charge, and without it fast_hot would read about 17 uV. The estimate therefore errs high. The .noise density already contains the 100 Ohm reference resistors and the bias cell, because they are in the analysed circuit. The second integrator's density is taken as the first's, since it is the same op-amp cell, and its fu is scaled by its feedback factor.
+
+The budget sizes the pair for the least worst-corner total and the loads as the smallest unit that keeps the worst total within 20 uV, which gives the drawn 4 x 25/1 um pair and 6/6 um loads. Its 8.45 uV white share asks for 3 x 18 um of Cc (1.98 pF), where 3 x 17.5 um (1.87 pF) is drawn, and the drawn amp's estimate of 20.1 uV at fast_hot is just over the 20 uV aim. That difference stands in `signoff/pending`, and its test is a listed expected failure.
 
 The budget reads the kit's BSIM4 noise parameters (NOIA to NOIC, EF, LINTNOI, RNOIA, RNOIB and the oxide and doping they need) from the tt, ss and ff sections of the combined models, together with each corner's length and MIM terms. The process corners change none of the noise parameters, so the corners differ mainly through fu, the MIM corner and the off switch.
 
-The loop decks hold one integrator in one phase after a 150 us start-up transient of their own. Their .op agrees with the transient within 0.1 % on Iq and 0.1 mV on the output common mode. The common-mode probe sits between the driven outputs and everything they drive, so every common-mode loop passes it once. The inner path through Ci, the virtual grounds and the pair's tail, read with the CMFB held open at its sense inputs, has 23 to 38 dB of positive loop gain, and the whole common-mode loop 72 to 83 dB.
+The loop decks hold one integrator in one phase after a start-up transient of their own over 30 clock cycles. Their .op agrees with the transient within 0.1 % on Iq and 0.1 mV on the output common mode. The common-mode probe sits between the driven outputs and everything they drive, so every common-mode loop passes it once. The inner path through Ci, the virtual grounds and the pair's tail, read with the CMFB held open at its sense inputs, has 23 to 38 dB of positive loop gain, and the whole common-mode loop 72 to 83 dB.
 
-The settling figure moved from 0.0539 to 0.0540 mV when reltol was halved from 1e-4 to 5e-5 (`signoff sim` at tt, schematic, first circuit). The whole-modulator decks run at reltol 1e-4, because at the default reltol the comparator's latch flipped within one time step in one cycle at fast_hot. They count 256 cycles from cycle 64: a slow_cold run of 416 cycles gave 0.699219 over 256 cycles from any start between cycle 16 and 160.
-
-The model rows (model SNDR, its stretch, the agreement with the transistors), the decimator rows and the flow rows are not built yet and stand in `signoff/pending`.
+The settling figure moved from 0.0539 to 0.0540 mV when reltol was halved from 1e-4 to 5e-5 (`signoff sim` at tt, schematic, first circuit). The whole-modulator decks run at reltol 1e-4, because at the default reltol the comparator's latch flipped within one time step in one cycle at fast_hot. They count 256 cycles from cycle 32: a slow_cold run of 416 cycles gave 0.699219 over 256 cycles from any start between cycle 16 and 160.
 
 ### CPU time
 
@@ -132,6 +132,41 @@ Seconds of each bench in the CI run on a clean clone of commit 70a248a, from eac
 | tone | 1 | 1294 | 1294 |
 | zero_input | 1 | 1156 | 1156 |
 | planted faults (miller_unit: layout and loop at three corners) | 3 | | 64 |
+
+## Model
+
+model/loop.py is the behavioural model of the loop. Each cycle the comparator decides on the second integrator's output, with its offset and hysteresis, and both integrators then take their step against that bit's DAC level:
+
+    v1[n+1] = p1 v1[n] + g1 (vin[n] + e1[n] - vref d[n])
+    v2[n+1] = p2 v2[n] + g2 (v1[n] + e2[n] - vref d[n])
+
+The pole p and gain g of each integrator follow from the op-amp's DC gain A and the coefficient Cs/Ci = 0.5, as p = (1 + 1/A) / (1 + (1 + Cs/Ci)/A). Each step slews at the measured rate of its direction until the remaining error is SR tau, then settles with tau = 1 / (2 pi fu) until the end of the integration window, and is clipped at 0.8 V differential (the output range row). The noise e at each integrator's input holds the sampled kT/C (4 kT / Cs), the op-amp's white density folded over pi/2 fu, and its flicker as a seeded 1/f sequence. Capacitor mismatch draws each capacitor with a sigma of 1 %, the ratio accuracy better than 1 % that matching techniques give according to the thesis on low-voltage class-AB stages and a band-pass sigma-delta modulator (translated title), chapter 4, section 4.3.2. It is a cited figure, because the kit's MIM has no local mismatch. Noise and mismatch use numpy's seeded generator.
+
+The model bench (`benches/model.py`, a command bench) simulates its blocks at the corner through signoff's header and netlist, with the extracted amp and bootswitch:
+
+| block run | deck | parameters |
+|---|---|---|
+| first integrator in p2 | benches/int1_p2.sp | DC gain, loop fu, op-amp noise density (white floor and flicker) |
+| second integrator in p2 | benches/int2_p2.sp | DC gain, loop fu |
+| first integrator, full-scale steps | benches/model_slew.sp | slew rate of each direction, taken for both integrators |
+| comparator ramp | benches/comparator.sp | offset and hysteresis |
+| phases | benches/phases.sp | integration window, p2d rising to p2 falling |
+
+The second integrator takes the first one's slew rate, because its op-amp is the same cell with a lighter load. The bench then runs the model at the corner's temperature with a 1 kHz tone at -6 dBFS over 1024 + 65536 cycles for four seeds, and prints each SNDR and the ones density at 0.2 V. Nothing is read from another bench, and the bench runs without mismatch, so its comparator offset is the systematic one.
+
+SNDR is measured by `measure/sndr.py` from exactly 65536 bitstream samples (bit 1 at +0.5 V, bit 0 at -0.5 V) with a Hann window. The 1 kHz tone on bin 64 and two bins either side are the signal, and every other bin from 20 Hz to 4 kHz (bins 2 to 256), harmonics included, is noise and distortion. The measurement fails on a record of the wrong length, a tone off a bin, a level more than 1 dB from the expected one or a phase more than 90 degrees away, so a swapped bit polarity or a scale error can never produce a figure. Its pytest cases are in tests/test_sndr.py.
+
+`make sweep-amplitude` runs the model bench at the three corners and then the model from -100 to 0 dBFS with each corner's parameters. `make sweep-offset` moves the comparator offset over plus and minus three times 8.02 mV, the largest sigma of the comparator's mismatch runs. Both write their results, failures included, in doc/sweeps/, with the command in each file's first line. The recorded sweeps come from the model bench on commit c6f0019, and the datasheet (doc/datasheet.md) plots them.
+
+## Agreement
+
+The agreement bench (`benches/agreement.py`) runs the same block decks as the model bench, then the whole modulator on transistors at 0.2 V (benches/agreement.sp, the modulator deck that also writes both integrators' outputs). It reads the integrator outputs 5 ns before the clock edge that starts cycle 32, the first counted cycle, and starts the model from them and from the bit of cycle 31. Both then run the same 256 cycles, and the bench prints the difference of their ones densities. The transistor transient has no device noise and its MIM capacitors no local mismatch, so the model runs here without noise or capacitor mismatch. In a tt run (`signoff sim` on the tree of commit c8d3d66, counted from cycle 64) the first 36 bits of the two agreed bit for bit. A fit of the transistor run's integrator steps gave 0.9994 and 0.9989 of the model's gains, with offsets of -0.02 and -0.1 mV.
+
+## Decimator
+
+The sinc3 decimate-by-64 filter (rtl/decimator.sv) is checked in Icarus against model/decimator.py, which gives each word and its valid flag at the edge where the RTL presents it. The cocotb bench (`make decimator`, or `benches/decimator/run.py` under signoff) drives five bitstreams, each after its own reset with the clock running: a 1 kHz tone at -6 dBFS and a 0.2 V DC input from the loop model, all ones, all zeros, and a seeded random stream whose density changes every 256 bits. The bit changes 5 to 40 ns after clk rises, and word and valid are compared at every cycle. The reset test starts from unknown inputs, asserts rst_n twice with the clock running, counts the output bits that are ever x or z, and fails if valid does not rise with the fourth word. The planted fault tests/faults/comb_short.patch (combs one bit short) gives failures = 13, the full-scale words of the all-ones stream. cocotb comes from PyPI (2.0.1).
+
+The decimator is taken through the kit's stock OpenROAD-flow-scripts flow on sky130hd by `make flow`, which runs flow/run.py on the configuration and constraints in flow/decimator/. Synthesis uses the slang front end with `-noabc`. The flow repairs timing at two corners, ss_n40C_1v40 and ff_100C_1v65, the Liberty nearest the 1.4 to 1.6 V supply, with a hold margin of 0.1 ns, at 40 % core utilization on two cores, and its KLayout DRC is run on the GDS. The script then times the final database and its SPEF in OpenSTA, one corner's Liberty at a time, with derates of 0.95 early and 1.05 late. The SDC places the bitstream 5 to 40 ns after clk and gives the consumer of word and valid 100 ns. It bounds the asynchronous rst_n to 20 ns in place of recovery and removal checks, because its release has no fixed phase to clk. The violations counted are route DRC, antenna, max slew, capacitance and fanout, and KLayout DRC. The die is 153.2 um square and holds 1005 cells, 142 of them flip-flops, besides 280 tap cells and the fill.
 
 ## Crossings
 
@@ -183,16 +218,16 @@ The port p2b reaches no device of the cmfb, so it is labelled on a met2 pad of i
 
 ## Set-up
 
-The project needs ngspice, Magic, netgen, KLayout with its Python module (klayout from PyPI), Python 3 with numpy and pytest, and the sign-off command `signoff`, which is installed on this machine. `signoff` runs the benches at the corners of the specification and judges every figure. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice, Magic, netgen, KLayout with its Python module (klayout from PyPI), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Python 3 with numpy, pytest and cocotb, and the sign-off command `signoff`, which is installed on this machine. The datasheet's plots (doc/plots.py) also need matplotlib, outside CI. `signoff` runs the benches at the corners of the specification and judges every figure. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Two commands do the set-up work:
 
 ```
 make modulator      # the whole modulator at the typical corner: density and power at 0.2 V DC
-make test           # the measurement and budget tests (pytest)
+make test           # the measurement, model and budget tests (pytest)
 ```
 
-`make modulator` draws the amp and bootswitch first (`make layout`), because every bench simulates their extracted netlists. `make signoff` runs `signoff run signoff/amp.toml` (DRC, LVS and the amp's row on its extracted netlist) and then `signoff run signoff/modulator.toml` over every corner, and prints `signoff/pending`. `.ci/run` installs what it uses, runs the tests and then the whole sign-off. `make budget` prints the error budget, `make plot` redraws the layout picture and `make crossings` runs the crossing corners below, outside CI.
+`make modulator` draws the amp and bootswitch first (`make layout`), because every bench simulates their extracted netlists. `make signoff` runs `signoff run signoff/amp.toml` (DRC, LVS and the amp's row on its extracted netlist) and then `signoff run signoff/modulator.toml` over every corner, and prints `signoff/pending`. `.ci/run` installs what it uses, runs the tests and then the whole sign-off. `make budget` prints the error budget, `make model` runs the model bench at tt, `make decimator` and `make flow` run the decimator's bench and flow, `make sweep-amplitude` and `make sweep-offset` record the model's sweeps, `make plot` redraws the layout picture and `make crossings` runs the crossing corners above, outside CI. `doc/plots.py` draws the datasheet's curves from the recorded sweeps and from loop bench run folders, and `doc/spec_table.py` writes the datasheet's table of rows from a sign-off run's spec/values.csv.
 
 ## Layout of the repository
 
@@ -200,9 +235,11 @@ make test           # the measurement and budget tests (pytest)
 |---|---|
 | cells/ | the transistor-level cells and the levels above them |
 | layout/ | the klayout.db script of the amp and bootswitch, and the layout plot |
-| benches/ | ngspice decks and their post scripts |
-| measure/ | density, tone and noise measurements used by the benches |
-| model/ | the error budget |
+| benches/ | ngspice decks, their post scripts, the model and agreement benches, and the decimator's cocotb bench and reset test |
+| measure/ | density, tone, noise and SNDR measurements used by the benches |
+| model/ | the behavioural model of the loop, its block runs and sweeps, the decimator's model, and the error budget |
+| rtl/ | the sinc3 decimator |
+| flow/ | the decimator's OpenROAD flow script, configuration and constraints |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review, failure log |
+| doc/ | datasheet and its plots, recorded sweeps, design review, failure log |

@@ -10,7 +10,7 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Slew read through linear settling.** With fu near 6 MHz, the 20 % to 80 % interval of a 0.25 V step was mostly linear settling, so the figure read about 0.63 of I/Cc. The row now reads the steepest 5 ns chord of the output in the direction of its step. When p2 closes, the bottom-plate step pulls the common mode of the virtual grounds down by about 0.15 V, each output jumps up to 0.2 V the wrong way through Ci, and the jump unwinds at 9 to 11 V/us as the virtual grounds and the pair's tail recover, well above I/Cc. The chord search starts only where the output is back at its level from before the edge and the virtual grounds' common mode is back within 10 mV of its p1 level. On the extracted amp with the 12-unit tail this gives 3.97 / 3.97 V/us at tt, 3.61 / 3.64 V/us at slow_cold and 4.07 / 4.47 V/us at fast_hot (`signoff sim signoff/modulator.toml slew`). The falling side is the slower one, because the tail node, with the pair's n-well on it, is still rising after the common-mode jump and takes part of the tail current. The rows stay open.
 - **Slew read short through a phase-edge glitch.** The first slew measurement took the first passage through the 20 % level, which at tt was a 1 ns glitch at the p2 edge, and gave 3.41 V/us. The step is now timed from the last passage through 20 %.
 - **Shorted nulling resistor is no planted fault.** With Rz shorted the right-half-plane zero sits near 100 MHz and the phase margin only falls from 81 to 65 degrees, which still meets the row. The planted op-amp fault is a Miller unit drawn at 8.5 um instead of 14.5 um (54 and 51 degrees at tt and fast_hot).
-- **Noise budget and circuit apart.** The budget allowed about 7 uV for pair and load flicker and 4.4 uV of folded white noise, while the noise deck read 21.5 and 12.0 uV at fast_hot (27.6 uV in all). The budget bounded the loads with a weak-inversion 1/(WL) flicker term and gave them a classical channel noise at a fraction of the pair's gm. The 8/2 um loads in fact ran in weak inversion with the same gm as the pair, and the kit's holistic channel noise (RNOIA, RNOIB) gives them about three times the classical figure. The budget now evaluates the kit's own BSIM4 flicker and channel-noise equations per corner and agrees with the noise deck within 3 %. From it the loads went to 6/6 um, which cuts their flicker five times and their gm to 0.6 of the pair's, and Cc went to 1.87 pF for the white term. The estimate is now 17.8, 17.2 and 20.6 uV at tt, slow_cold and fast_hot.
+- **Noise budget and circuit apart.** The budget allowed about 7 uV for pair and load flicker and 4.4 uV of folded white noise, while the noise deck read 21.5 and 12.0 uV at fast_hot (27.6 uV in all). The budget bounded the loads with a weak-inversion 1/(WL) flicker term and gave them a classical channel noise at a fraction of the pair's gm. The 8/2 um loads in fact ran in weak inversion with the same gm as the pair, and the kit's holistic channel noise (RNOIA, RNOIB) gives them about three times the classical figure. The budget now evaluates the kit's own BSIM4 flicker and channel-noise equations per corner and agrees with the noise deck within 3 %. From it the loads went to 6/6 um, which cuts their flicker five times and their gm to 0.6 of the pair's, and Cc went to 1.87 pF for the white term. The estimate is now 17.8, 17.2 and 20.6 uV at tt, slow_cold and fast_hot. With the 12-unit tail the budget's flicker term reads 1 to 6 % below the noise deck's, about half of it from the pair's length modulation, which the budget leaves out.
 - **Refresh cap left short at slow_cold under mismatch.** At the start of p2 the bottom plate of the vrefp refresh cap steps from the output to vrefp and lifts its top plate about 0.19 V above vbd. The vbd switch has its source at vbd (0.62 V) and its gate at 1.4 V, so it carries that charge off in weak inversion at only 40 to 75 nA. In mismatch sample 5 at slow_cold this switch came out 47 mV slow, its top plate was still 43 mV above vbd at the end of p2, and the output common mode sat 36.7 mV low while the sense node was only 6.3 mV below vbd. The stealer and its replica are now four 8/1 units each. At the same gm this puts vbd and the sense node 60 mV lower, which gives every vbd and sense switch that much more gate drive, and the refresh settles within 0.5 mV. With sample 5's draw kept (one 32/1 device in place of the four units) the error fell to 12.2 mV. Over the ten seeds at slow_cold it is now 3.4 to 11.2 mV, 8.0 mV without mismatch (`signoff sim signoff/modulator.toml startup --corner slow_cold --samples 10`, extracted amp). The extra devices shift the kit's draws, so these seeds are not the earlier ones.
 
 ## Switches, comparator and phases
@@ -64,3 +64,5 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Small met3 landing pads.** Where a MIM's met4 strap meets its trunk, the met3 pad between via3 and via2 was 0.4 um square, under the 0.24 um2 minimum area (met3.6). It is now 0.5 um square.
 - **Resistor contact enclosure.** The mcon array at each end of a res_high_po was centred in a box that left 0.03 um of met1 at its ends on both adjacent edges (m1.5). The rows are now placed from the middle of the contact with 0.065 um of met1 beyond them, as the kit draws it.
 - **Port with no device.** The cmfb's p2b pin reaches no device, so the amp had no shape to carry its label and the match refused the layout. p2b is now labelled on a met2 pad of its own.
+- **Budget left behind by the tail change.** After the tail went to 12 units the budget still sized the op-amp for 8, so its search picked a 4 x 20/1 pair, 5/5 loads and 1.98 pF, none of them drawn. The pair is now sized for the least worst-corner total (a wider finger adds little gm in weak inversion and divides the input with its gate capacitance) and the loads as the smallest unit within the 20 uV aim, which gives the drawn 4 x 25/1 and 6/6 um. Its white-noise share still asks for 3 x 18 um of Cc where 3 x 17.5 um is drawn, which is listed.
+- **Block decks voided on the extracted amp.** The first model bench run stopped at the loop deck's transient operating point, because the deck's ties named the amp's inner nets by their schematic paths (xamp.xop.yp), which the extracted amp does not have. signoff renames them in a plain deck, but the model bench writes its own decks. It now writes a drawn cell's inner nets by their extracted names (xamp.xop_yp), as signoff does.
