@@ -44,7 +44,7 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Stretched phase spoiled by the decision source.** The bench's q kept toggling after the clock was stretched, so d1 and d0 swapped in the middle of the measured phase and the outputs moved by 0.5 V. The q source now stops after cycle 149.
 - **Off top-plate switch read as flicker.** In p2 the p1 top-plate switch is off between a virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so the deck reads a 1/f^2 density at the input and counts it in the flicker term: about 10 uV at fast_hot, 2.7 uV at tt and 0.7 uV at slow_cold. In the circuit each p1 clears that charge, and it adds well under 0.1 uV. The budget carries it as a term of its own until the loop deck refers a current at the virtual ground through the integrator's charge gain instead of the probe.
 - **CM error under 1 mV taken for a lost prefix.** With the 6/6 loads the start-up deck's common-mode error is 0.69 mV at fast_hot, and the sign-off command judged the row as not measured, since the figure is far under its 25 mV limit. The start-up and held-output benches now list these figures in as_printed (0.66 and 0.62 mV in the held-output deck).
-- **Closed bootswitch found off by .op.** Widening the bias cell's 4/2 mirror units to 8/2, so that the vbp sinks would have 0.1 V beyond saturation at slow_cold instead of 0.084 V, changed nothing in the first integrator's network. Yet the loop deck's .op at fast_hot then found the vrefp DAC bootswitch (xsdpp) with 0.22 V of VGS instead of 0.83 V, with the same tie on its boosted node. Its channel noise added about 10 uV in band, and the differential margin read 95 instead of 82 degrees. The fixture ties only the boosted node's offset from the bottom plate, so the switch's gate can settle at a second operating point. The mirror change was taken back, and the vbp sinks' headroom at slow_cold stays short until the fixture also holds that gate.
+- **Closed bootswitch found off by .op.** Widening the bias cell's 4/2 mirror units to 8/2, so that the vbp sinks would have 0.1 V beyond saturation at slow_cold instead of 0.084 V, changed nothing in the first integrator's network. Yet the loop deck's .op at fast_hot then found the vrefp DAC bootswitch (xsdpp) with 0.22 V of VGS instead of 0.83 V, with the same tie on its boosted node. Its channel noise added about 10 uV in band, and the differential margin read 95 instead of 82 degrees. The fixture ties only the boosted node's offset from the bottom plate, so the switch's gate can settle at a second operating point. The mirror change was taken back at first. With the stiffer ties and the 30-cycle start-up of the loop decks, the 8/2 units no longer move any loop or noise figure (0.1 degree and 0.01 uV at most, three corners, extracted amp), so they are in, and the vbp sinks keep 0.106 V beyond saturation at slow_cold (schematic).
 
 - **Output range set by recovery from the rail.** The high edge of outn and the low edge of outp were read on the staircase just after it left the rail, where the CMFB was still pulling the common mode back by a fraction of a millivolt a cycle. That moved each side's steps by more than 0.35 % of 50 mV, so outn's high edge read 1.107 V, 1.138 V after the staircase was lengthened and 1.118 V after the tail change, while outp's low edge read 0.31 V at tt where outn's read 0.10 V. The bench now runs a third staircase back across the whole range, and every edge is walked outward from the common mode on a staircase that started at the other rail. An edge that the staircase never passes reads as no range.
 
