@@ -40,7 +40,7 @@ def limit(row):
     text = " and ".join(parts) if parts else "recorded"
     if row.get("statistic"):
         text += f" ({row['statistic']})"
-    return text + (" (stretch)" if row.get("stretch") else "")
+    return text + (" (stretch)" if row.get("stretch") and parts else "")
 
 
 def figure_text(values):
@@ -55,7 +55,7 @@ def table(config, values_path):
     values = {}
     with values_path.open() as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].replace(",", " ").split()[0]
             try:
                 value = float(record["value"])
             except ValueError:
@@ -69,7 +69,7 @@ def table(config, values_path):
         figures = [figure_text(values.get((row["name"], corner), [])) for corner in CORNERS]
         if not any(figures):
             figures = ["not run"] + [""] * (len(CORNERS) - 1)
-        samples = f", {row['samples']} seeds a corner" if row.get("samples") else ""
+        samples = f", {row['samples']} seeds a corner" if row.get("samples") and "seeds" not in row["about"] else ""
         lines.append(f"| {row['about']}{samples} | {limit(row)} | {row.get('unit', '')} | "
                      + " | ".join(figures) + f" | {SOURCE.get(bench, bench)} |")
     return "\n".join(lines)
