@@ -36,57 +36,64 @@ The comparator is clocked by strobe, a copy of p1 taken ahead of p1's delay chai
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 70a248a (`.ci/run`, which runs `signoff run` on signoff/amp.toml and then on signoff/modulator.toml). That run judged every row below, but it ended SIGNOFF FAIL on its goals, which named bench figures where the command takes rows; the next commit records those figures as rows. The amp and the bootswitch are drawn, so every bench simulates their extracted netlists (capacitance only), while bias, phases, comparator, dac_driver and the integrators' switched-capacitor networks are simulated from their schematics. The source column says which of the drawn cells a bench contains. The noise figure is an estimate from .noise plus sampled kT/C, as the specification asks.
+The figures below come from the CI run on a clean clone of commit 5d6e70e (`.ci/run`, which runs the tests and then `signoff run` on signoff/amp.toml and on signoff/modulator.toml). It exited 0 after 44.5 minutes: 210 tests passed and one is a listed expected failure, signoff/amp.toml gave SIGNOFF PASS, and signoff/modulator.toml gave SIGNOFF OPEN, with 66 of its 68 rows met, the two slew rows short and in `signoff/pending`, and its three planted faults caught. The amp and the bootswitch are drawn, so every bench simulates their extracted netlists (capacitance only), while bias, phases, comparator, dac_driver and the integrators' switched-capacitor networks are simulated from their schematics. The source column says which of the drawn cells a bench contains, and the model rows say that the SNDR is the behavioural model's. The noise figure is an estimate from .noise plus sampled kT/C, as the specification asks. The datasheet (doc/datasheet.md) lists every row of the run with its full figure.
 
 | row | limit | source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| op-amp DC gain, loaded by int1 (loop) | at least 54 dB | extracted amp | 86.4 | 82.3 | 83.4 |
-| op-amp DC gain on the amp's own configuration (signoff/amp.toml, loop) | at least 54 dB | extracted amp | 86.4 | 82.3 | 83.4 |
-| differential phase margin, int1 in p2 (loop) | at least 60 deg | extracted amp | 81.1 | 85.6 | 76.2 |
-| common-mode phase margin at the outputs, int1 in p2 (loop) | at least 45 deg | extracted amp | 63.7 | 66.5 | 60.8 |
-| loop unity-gain frequency, int1 in p2 (loop, project row) | at least 5 MHz | extracted amp | 8.91 | 8.56 | 9.01 |
-| differential / CM phase margin, int1 in p1 (loop_int1_p1, project rows) | 60 / 45 deg | extracted amp | 76.4 / 61.5 | 80.4 / 64.0 | 70.7 / 57.9 |
-| differential / CM phase margin, int2 in p2 (loop_int2_p2, project rows) | 60 / 45 deg | extracted amp | 87.0 / 65.7 | 90.0 / 68.5 | 83.8 / 62.7 |
-| differential / CM phase margin, int2 in p1 (loop_int2_p1, project rows) | 60 / 45 deg | extracted amp | 86.0 / 63.1 | 88.0 / 65.6 | 82.3 / 59.5 |
-| CM kick of 20 mV at the start of p2: swing back, % of the kick (cm_kick, project row) | at most 25 % | extracted amp | 3.3 | 3.7 | 3.5 |
-| CM error 440 ns after the kick (cm_kick, project row) | at most 0.5 mV | extracted amp | 0.0001 | 0.0007 | 0.0006 |
-| settling error of a 0.4 V step at 440 ns (settling) | at most 0.5 mV | extracted amp | 0.074 | 0.075 | 0.070 |
+| op-amp DC gain, loaded by int1 (loop) | at least 54 dB | extracted amp | 86.4 | 82.4 | 83.4 |
+| op-amp DC gain on the amp's own configuration (signoff/amp.toml, loop) | at least 54 dB | extracted amp | 86.4 | 82.4 | 83.4 |
+| differential phase margin, int1 in p2 (loop) | at least 60 deg | extracted amp | 81.1 | 85.5 | 76.3 |
+| common-mode phase margin at the outputs, int1 in p2 (loop) | at least 45 deg | extracted amp | 63.8 | 66.4 | 60.8 |
+| loop unity-gain frequency, int1 in p2 (loop, project row) | at least 5 MHz | extracted amp | 8.90 | 8.54 | 9.04 |
+| differential / CM phase margin, int1 in p1 (loop_int1_p1, project rows) | 60 / 45 deg | extracted amp | 76.2 / 61.6 | 79.8 / 64.1 | 70.5 / 58.0 |
+| differential / CM phase margin, int2 in p2 (loop_int2_p2, project rows) | 60 / 45 deg | extracted amp | 87.0 / 65.7 | 90.0 / 68.5 | 83.9 / 62.7 |
+| differential / CM phase margin, int2 in p1 (loop_int2_p1, project rows) | 60 / 45 deg | extracted amp | 85.6 / 63.2 | 87.4 / 65.7 | 81.9 / 59.6 |
+| CM kick of 20 mV at the start of p2: swing back, % of the kick (cm_kick, project row) | at most 25 % | extracted amp | 3.1 | 3.3 | 3.4 |
+| CM error 440 ns after the kick (cm_kick, project row) | at most 0.5 mV | extracted amp | 0.0002 | 0.0006 | 0.000005 |
+| settling error of a 0.4 V step at 440 ns (settling) | at most 0.5 mV | extracted amp | 0.075 | 0.075 | 0.070 |
 | input-referred noise at 70 C, estimate (noise) | at most 30 uVrms | extracted amp | 17.3 | 16.7 | 20.1 |
-| output-stage Iq over 15 uA, positive / negative side (startup) | 0.75 to 1.25 | extracted amp | 0.968 / 0.973 | 0.930 / 0.934 | 1.005 / 1.009 |
-| Iq ratio under mismatch, 10 seeds a corner, both sides (startup) | 0.75 to 1.25 | extracted amp | 0.850 to 1.051 over all 60 values | | |
+| output-stage Iq over 15 uA, positive / negative side (startup) | 0.75 to 1.25 | extracted amp | 0.968 / 0.973 | 0.927 / 0.931 | 1.009 / 1.013 |
+| Iq ratio under mismatch, 10 seeds a corner, both sides (startup) | 0.75 to 1.25 | extracted amp | 0.848 to 1.053 over all 60 values | | |
 | output common-mode error at 150 us (startup) | at most 25 mV | extracted amp | 6.6 | 8.0 | 6.0 |
-| CM error at 150 us under mismatch, 10 seeds a corner (startup, project row) | at most 25 mV | extracted amp | 3.0 to 12.1 | 3.9 to 12.8 | 1.6 to 10.9 |
-| CM error, outputs held 0.42 to 0.50 V apart, positive / negative (cm_held, project rows) | at most 25 mV | extracted amp | 1.3 / 14.5 | 0.5 / 15.6 | 3.0 / 14.9 |
-| ones density, 0.2 V DC, 256 cycles from cycle 64 (modulator) | 0.685 to 0.715 | extracted amp and bootswitch | 0.6992 | 0.7031 | 0.7031 |
-| total power at 1.5 V (modulator) | at most 600 uW (stretch 300) | extracted amp and bootswitch | 237.7 | | |
-| 4 kHz amplitude ratio at -6 dBFS, 256 cycles (tone) | 0.98 to 1.02 | extracted amp and bootswitch | 0.9999 | | |
+| CM error at 150 us under mismatch, 10 seeds a corner (startup, project row) | at most 25 mV | extracted amp | 3.0 to 12.1 | 3.8 to 12.8 | 1.6 to 10.9 |
+| CM error, outputs held 0.42 to 0.50 V apart, positive / negative (cm_held, project rows) | at most 25 mV | extracted amp | 1.3 / 14.5 | 0.5 / 15.6 | 3.1 / 15.0 |
+| ones density, 0.2 V DC, 256 cycles from cycle 32 (modulator) | 0.685 to 0.715 | extracted amp and bootswitch | 0.6992 | 0.6992 | 0.6992 |
+| total power at 1.5 V (modulator) | at most 600 uW (stretch 300) | extracted amp and bootswitch | 237.6 | | |
+| 4 kHz amplitude ratio at -6 dBFS, 256 cycles (tone) | 0.98 to 1.02 | extracted amp and bootswitch | 1.000 | | |
+| SNDR, 1 kHz at -6 dBFS, 65536 points, four noise seeds (model) | at least 72 dB (stretch 78) | model, block runs on the extracted amp | 79.2 to 79.6 | 79.5 to 80.9 | 78.2 to 78.6 |
+| ones density of model and transistors at 0.2 V over the same 256 cycles, difference (agreement) | at most 0.01 | model against extracted amp and bootswitch | 0 | 0.0039 | 0.0039 |
+| decimator words that differ from the model / words compared (decimator) | 0 / at least 256 | RTL in Icarus | 0 / 480 | | |
+| decimator output bits unknown after reset (decimator) | 0 | RTL in Icarus | 0 | | |
+| decimator route and DRC violations after the stock flow (flow) | 0 | sky130hd flow | 0 | | |
+| decimator setup / hold slack at ss 1.40 V and at ff 1.65 V, 5 % derate (flow) | at least 0 ns | sky130hd flow | 12.79 / 1.571 (ss), 18.60 / 0.369 (ff) | | |
 | ones density at zero input after a symmetric power-up (zero_input, project row) | 0.485 to 0.515 | extracted amp and bootswitch | 0.500 | | |
 | lower of d1 and d0 at any instant (zero_input, project row) | at most 0.3 V | extracted amp and bootswitch | 0.006 | | |
 | bootswitch and vrefn switch settling to 0.5 mV (switch, project row) | at most 20 ns | extracted bootswitch | 14.6 | 18.7 | 12.1 |
 | worst voltage across two terminals of a bootswitch device (switch, project row) | at most 1.8 V | extracted bootswitch | 1.55 | 1.53 | 1.62 |
-| op-amp slew, steepest 5 ns chord, positive / negative (slew, project rows) | at least 4 V/us | extracted amp | 3.87 / 4.12 | 3.54 / 3.63 | 4.22 / 4.20 |
-| output range, positive side (slew, project rows) | 0.35 to 1.15 V | extracted amp | 0.080 to 1.405 | 0.137 to 1.280 | 0.084 to 1.460 |
-| output range, negative side (slew, project rows) | 0.35 to 1.15 V | extracted amp | 0.094 to 1.384 | 0.177 to 1.278 | 0.089 to 1.386 |
+| op-amp slew, steepest 5 ns chord, positive / negative (slew, project rows) | at least 4 V/us | extracted amp | 3.92 / 4.12 | 3.53 / 3.62 | 4.24 / 4.22 |
+| output range, positive side (slew, project rows) | 0.35 to 1.15 V | extracted amp | 0.080 to 1.405 | 0.137 to 1.280 | 0.083 to 1.461 |
+| output range, negative side (slew, project rows) | 0.35 to 1.15 V | extracted amp | 0.094 to 1.384 | 0.177 to 1.279 | 0.090 to 1.385 |
 | comparator hysteresis, resolution 0.047 mV (comparator, project row) | -1 to 1 mV | schematic | -0.047 | -0.047 | -0.047 |
 | non-overlap of p1 and p2, 10 % to 10 % of VDD (phases, project row) | at least 3 ns | schematic | 7.31 | 10.98 | 5.46 |
 | p1d and p2d after p1 and p2 fall (phases, project rows) | 2 to 5 ns | schematic | 2.97 to 3.06 | 4.43 to 4.55 | 2.24 to 2.32 |
-| integration window, p2d rising to p2 falling (phases, project row) | at least 440 ns | schematic | 480.7 | 477.0 | 482.7 |
+| integration window, p2d rising to p2 falling (phases, project row) | at least 440 ns | schematic | 480.7 | 476.9 | 482.7 |
 | bit change after clk rises (phases, project rows) | 5 to 40 ns | schematic | 9.0 to 10.3 | 13.5 to 15.7 | 6.7 to 7.6 |
 | lower of d1 and d0, with q = qb and slow resolutions (dac_driver, project row) | at most 0.3 V | schematic | 0.000004 | 0.000015 | 0.000048 |
 | selected DAC line in the middle of p2d (dac_driver, project row) | at least 1.3 V | schematic | 1.50 | 1.40 | 1.60 |
 
-The slew rows are missed at tt (positive side) and at slow_cold, and stand in `signoff/pending` with their earlier attempts. The integrator's own settling, the figure that the slew budget serves, is met with a margin of six.
+The amp's own configuration runs the same loop deck on the same extracted amp; its figures above come from `signoff sim signoff/amp.toml loop` at the three corners on the tree of commit 5d6e70e, and equal the modulator's loop row to the last printed digit.
+
+The slew rows are missed at tt (positive side) and at slow_cold, and stand in `signoff/pending` with their three recorded attempts. The integrator's own settling, the figure that the slew budget serves, is met with a margin of six. The bootswitch's worst device voltage meets its 1.8 V row but not the plan's bound of VDD at any corner, and is listed too (Design failures, switches, comparator and phases).
 
 The untrimmed input-referred offset comes from the start-up bench's mismatch runs: after 150 us the DAC alternates for 32 cycles, and the first integrator's drift is divided by 32 times Cs1/Ci1. The offset of the comparator is recorded for the model. The battery refresh is the share of the difference between Cb and Ca that the p1 of cycle 2 removes.
 
 | figure over 10 seeds (CI run) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| untrimmed offset, mean / sigma, mV (startup, extracted amp) | -0.03 / 0.96 | -0.03 / 0.95 | -0.02 / 0.97 |
-| untrimmed offset, extremes, mV | -1.27 to 1.64 | -1.28 to 1.63 | -1.27 to 1.66 |
+| untrimmed offset, mean / sigma, mV (startup, extracted amp) | -0.03 / 0.96 | -0.03 / 0.95 | -0.01 / 0.97 |
 | comparator offset, mean / sigma, mV (comparator, schematic) | -2.04 / 7.33 | -1.83 / 7.05 | -2.09 / 8.02 |
-| lowest battery refresh share, both sides (startup, extracted amp) | 0.9999 | 0.946 | 0.991 |
+| lowest battery refresh share, both sides (startup, extracted amp) | 0.9999 | 0.947 | 0.984 |
 
-The kit's MIM has no local mismatch (its mim parameter is a global process one), so the mismatch runs move every capacitor together, and capacitor mismatch cannot come from them.
+The kit's MIM has no local mismatch (its mim parameter is a global process one), so the mismatch runs move every capacitor together, and capacitor mismatch cannot come from them. The model draws it from a cited figure instead (see Model).
 
 Every mismatch row of the switch and logic cells holds over its 30 runs (10 fixed seeds at each corner, CI run, schematic except the bootswitch). The worst figures are a comparator hysteresis of -0.031 to 0.031 mV, a non-overlap of 5.42 ns, p1d and p2d delays of 2.21 to 4.62 ns, an integration window of 476.4 ns, a bit change 6.58 to 15.83 ns after clk, a switch settling of 19.05 ns with a worst device voltage of 1.624 V on the extracted bootswitch, and 0.92 mV where d1 and d0 could overlap.
 
@@ -102,7 +109,7 @@ The noise estimate at 70 C splits as follows, in uVrms (`signoff sim signoff/mod
 
 Within the flicker term the 6/6 um loads give about 6.7 uV and the pair about 4.9 uV at every corner. The rest is the p1 top-plate switch, which is off in p2 between the virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so it reads as a 1/f^2 density at the input: about 10 uV at fast_hot, where it leaks most, 2.7 uV at tt and 0.7 uV at slow_cold. In the circuit each p1 clears that charge, and without it fast_hot would read about 17 uV. The estimate therefore errs high. The .noise density already contains the 100 Ohm reference resistors and the bias cell, because they are in the analysed circuit. The second integrator's density is taken as the first's, since it is the same op-amp cell, and its fu is scaled by its feedback factor.
 
-The budget sizes the pair for the least worst-corner total and the loads as the smallest unit that keeps the worst total within 20 uV, which gives the drawn 4 x 25/1 um pair and 6/6 um loads. Its 8.45 uV white share asks for 3 x 18 um of Cc (1.98 pF), where 3 x 17.5 um (1.87 pF) is drawn, and the drawn amp's estimate of 20.1 uV at fast_hot is just over the 20 uV aim. That difference stands in `signoff/pending`, and its test is a listed expected failure.
+The budget sizes the pair for the least worst-corner total and the loads as the smallest unit that keeps the worst total within 20 uV, which gives the drawn 4 x 25/1 um pair and 6/6 um loads. Its 8.45 uV white share asks for 3 x 18 um of Cc (1.98 pF), where 3 x 17.5 um (1.87 pF) is drawn, and the drawn amp's estimate of 20.1 uV at fast_hot is just over the 20 uV aim. With 3 x 18 um on a scratch copy of the drawn amp the noise bench still read 20.06 uV at fast_hot, while the slew fell by 0.1 V/us at slow_cold (`signoff sim`, extracted amp). The miss stands in `signoff/pending` with its three attempts, and the budget's test of the Miller unit is a listed expected failure.
 
 The budget reads the kit's BSIM4 noise parameters (NOIA to NOIC, EF, LINTNOI, RNOIA, RNOIB and the oxide and doping they need) from the tt, ss and ff sections of the combined models, together with each corner's length and MIM terms. The process corners change none of the noise parameters, so the corners differ mainly through fu, the MIM corner and the off switch.
 
@@ -112,26 +119,30 @@ The settling figure moved from 0.0539 to 0.0540 mV when reltol was halved from 1
 
 ### CPU time
 
-Seconds of each bench in the CI run on a clean clone of commit 70a248a, from each run's start to its log's last write, with up to eight runs sharing eight cores (three more whole-modulator runs of the crossings shared them for its first 20 minutes). The whole of `.ci/run` took 46 minutes, above the 30 minutes aimed at: the amp's configuration took 1.5 minutes and the modulator's spec runs 42. A second clean-clone run of commit 42b3d62, with the goals mended and no other run sharing the cores, took 42 minutes and ended SIGNOFF PASS for the amp and SIGNOFF OPEN for the modulator.
+Seconds of each bench in the CI run on a clean clone of commit 5d6e70e, from each run's start to its log's last write, with up to eight runs sharing eight cores. The whole of `.ci/run` took 44.5 minutes, above the 30 minutes aimed at: the modulator's spec runs took 40 minutes (2377 s) and its planted faults 4 minutes (253 s). The benches' runs add up to 18981 CPU seconds, of which the three agreement runs, the three whole-modulator runs, the tone and zero-input runs and the 33 start-up runs take three quarters.
 
 | bench | runs | longest run, s | all runs, s |
 |---|---|---|---|
-| loop | 3 | 119 | 323 |
-| loop_int1_p1, loop_int2_p2, loop_int2_p1 | 9 | 74 | 603 |
-| noise | 3 | 106 | 290 |
-| cm_kick | 3 | 152 | 440 |
-| settling | 3 | 546 | 1554 |
-| startup (30 of them under mismatch) | 33 | 257 | 6091 |
-| cm_held | 3 | 281 | 804 |
-| switch (30 under mismatch) | 33 | 18 | 442 |
-| comparator (30 under mismatch) | 33 | 27 | 777 |
-| phases (30 under mismatch) | 33 | 15 | 387 |
-| dac_driver (30 under mismatch) | 33 | 3 | 65 |
-| slew | 3 | 248 | 700 |
-| modulator | 3 | 1342 | 3712 |
-| tone | 1 | 1294 | 1294 |
-| zero_input | 1 | 1156 | 1156 |
-| planted faults (miller_unit: layout and loop at three corners) | 3 | | 64 |
+| agreement (block runs, whole modulator, model) | 3 | 1371 | 3709 |
+| modulator | 3 | 1203 | 3369 |
+| tone | 1 | 1180 | 1180 |
+| zero_input | 1 | 1029 | 1029 |
+| startup (30 of them under mismatch) | 33 | 174 | 4776 |
+| settling | 3 | 358 | 1051 |
+| slew | 3 | 234 | 661 |
+| cm_held | 3 | 225 | 658 |
+| model (block runs and model) | 3 | 137 | 394 |
+| flow | 1 | 189 | 189 |
+| cm_kick | 3 | 59 | 158 |
+| loop | 3 | 18 | 48 |
+| loop_int1_p1, loop_int2_p2, loop_int2_p1 | 9 | | 139 |
+| noise | 3 | 17 | 46 |
+| comparator (30 under mismatch) | 33 | 26 | 754 |
+| switch (30 under mismatch) | 33 | 13 | 386 |
+| phases (30 under mismatch) | 33 | 13 | 378 |
+| dac_driver (30 under mismatch) | 33 | 2 | 52 |
+| decimator | 1 | 4 | 4 |
+| planted faults (miller_unit, load_length, comb_short) | 3 | | 253 s of wall time |
 
 ## Model
 
@@ -156,7 +167,7 @@ The second integrator takes the first one's slew rate, because its op-amp is the
 
 SNDR is measured by `measure/sndr.py` from exactly 65536 bitstream samples (bit 1 at +0.5 V, bit 0 at -0.5 V) with a Hann window. The 1 kHz tone on bin 64 and two bins either side are the signal, and every other bin from 20 Hz to 4 kHz (bins 2 to 256), harmonics included, is noise and distortion. The measurement fails on a record of the wrong length, a tone off a bin, a level more than 1 dB from the expected one or a phase more than 90 degrees away, so a swapped bit polarity or a scale error can never produce a figure. Its pytest cases are in tests/test_sndr.py.
 
-`make sweep-amplitude` runs the model bench at the three corners and then the model from -100 to 0 dBFS with each corner's parameters. `make sweep-offset` moves the comparator offset over plus and minus three times 8.02 mV, the largest sigma of the comparator's mismatch runs. Both write their results, failures included, in doc/sweeps/, with the command in each file's first line. The recorded sweeps come from the model bench on commit c6f0019, and the datasheet (doc/datasheet.md) plots them.
+`make sweep-amplitude` runs the model bench at the three corners and then the model from -100 to 0 dBFS with each corner's parameters. `make sweep-offset` moves the comparator offset over plus and minus three times 8.02 mV, the largest sigma of the comparator's mismatch runs. Both write their results, failures included, in doc/sweeps/, with the command in each file's first line. The recorded sweeps come from the model bench on the tree of commit 5d6e70e, and the datasheet (doc/datasheet.md) plots them.
 
 ## Agreement
 

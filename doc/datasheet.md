@@ -2,7 +2,7 @@
 
 The IP converts a differential audio-band signal (20 Hz to 4 kHz) to a one-bit stream at 1.024 MHz and to 19-bit words at 16 kS/s. It is a fully differential, second-order, one-bit switched-capacitor delta-sigma modulator on SKY130 for a heart-and-lung-sound patch that runs from one 1.5 V cell. Both integrators use a two-stage Miller op-amp with a class-AB output stage, whose NMOS gate hangs below the PMOS gate on a floating battery capacitor. A switched capacitor refreshes the battery every cycle from a replica of the output stage, through plain nfet switches in weak or moderate inversion with no voltage doubler. A sinc3 filter decimates the stream by 64.
 
-We take the figures below from the CI run named under each table. The amp (op-amp, battery and CMFB) and the bootswitch are simulated from their extracted layouts, the other analog cells from their schematics, and the SNDR from the behavioural model, whose parameters come from block runs at the same corner.
+The figures below come from the CI run on a clean clone of commit 5d6e70e, unless a caption names another run. The amp (op-amp, battery and CMFB) and the bootswitch are simulated from their extracted layouts, the other analog cells from their schematics, and the SNDR from the behavioural model, whose parameters come from block runs at the same corner.
 
 ## Block diagram
 
@@ -133,7 +133,7 @@ Every locked row and every project row of signoff/modulator.toml is listed below
 
 ## Main curves
 
-SNDR against input level comes from the model with each corner's block parameters (`make sweep-amplitude`, results and the parameters behind them in doc/sweeps/). It peaks at 80.9, 80.7 and 79.9 dB near -4 to -6 dBFS at tt, slow_cold and fast_hot, crosses 72 dB between -15 and -12 dBFS, and reaches 0 dB near -87 dBFS. From -2 dBFS the second integrator reaches its output range, taken as the 0.8 V differential of the output range row, and at 0 dBFS the loop overloads (about 50 dB). At -100 dBFS the measurement refuses the record at tt and fast_hot, because the tone reads more than 1 dB off its level, and the sweep lists that as a failure.
+SNDR against input level comes from the model with each corner's block parameters (`make sweep-amplitude`, results and the parameters behind them in doc/sweeps/). The sweep ran on the tree of commit 5d6e70e, one seed a level. It peaks at 80.7, 81.2 and 79.6 dB near -4 to -3 dBFS at tt, slow_cold and fast_hot, crosses 72 dB between -15 and -10 dBFS, and reaches 0 dB near -85 to -90 dBFS. From -3 dBFS at tt, -2 dBFS at slow_cold and -1 dBFS at fast_hot the second integrator reaches its output range, taken as the 0.8 V differential of the output range row, and at 0 dBFS the loop overloads (about 50 dB). At -100 dBFS the measurement refuses the record at tt and fast_hot, because the tone reads more than 1 dB off its level, and the sweep lists that as a failure.
 
 ![SNDR against input level](sndr_vs_level.png)
 
@@ -141,7 +141,7 @@ The model's spectrum at -6 dBFS and tt shows the second-order shaping above the 
 
 ![model spectrum](model_spectrum.png)
 
-The differential loop gain of the first integrator in its integration phase is read with Tian probes on the extracted amp (`signoff sim signoff/modulator.toml loop --corner tt,slow_cold,fast_hot`).
+The differential loop gain of the first integrator in its integration phase is read with Tian probes on the extracted amp, in the loop bench of the CI run of commit 5d6e70e.
 
 ![loop gain](loop_gain.png)
 
@@ -151,11 +151,11 @@ The amp's layout is drawn by layout/amp.py (32278 um2, with three bootswitches o
 
 ## Power and figure of merit
 
-The modulator draws 237.7 uW at 1.5 V and tt, decimator excluded (modulator bench, extracted amp and bootswitch). With the model's worst SNDR at -6 dBFS over the corners, 77.8 dB at fast_hot, the figure of merit SNDR + 10 log(bandwidth / power) is 77.8 + 10 log(4 kHz / 237.7 uW) = 150.0 dB.
+The modulator draws 237.6 uW at 1.5 V and tt, decimator excluded (modulator bench, extracted amp and bootswitch, CI run of commit 5d6e70e). With the model's worst SNDR at -6 dBFS over the corners and seeds, 78.2 dB at fast_hot (model bench, same run), the figure of merit SNDR + 10 log(bandwidth / power) is 78.2 + 10 log(4 kHz / 237.6 uW) = 150.5 dB.
 
 ## Offset
 
-The offset is not trimmed. Over 10 mismatch seeds a corner the input-referred offset has a mean of -0.03 mV and a sigma of 0.95 to 0.97 mV (start-up bench, extracted amp). The comparator's own offset has a sigma of 7.1 to 8.0 mV, which the loop suppresses: over plus and minus three sigma (24 mV) the model's SNDR at -6 dBFS moves by less than 1 dB (`make sweep-offset`, doc/sweeps/offset.csv).
+The offset is not trimmed. Over 10 mismatch seeds a corner the input-referred offset has a mean of -0.01 to -0.03 mV and a sigma of 0.95 to 0.97 mV (start-up bench, extracted amp, CI run of commit 5d6e70e). The comparator's own offset has a sigma of 7.0 to 8.0 mV (schematic, same run), which the loop suppresses: over plus and minus three sigma (24 mV) the model's SNDR at -6 dBFS moves by less than 1 dB (`make sweep-offset` on the tree of commit 5d6e70e, doc/sweeps/offset.csv).
 
 ## Decimator
 
@@ -171,7 +171,7 @@ The droop is listed and not corrected. The stock OpenROAD flow on sky130hd place
 
 ## Known limitations
 
-- The op-amp's slew reaches 3.54 to 3.87 V/us at tt and slow_cold, against a project row of 4 V/us. The first integrator's settling, which the slew serves, is met with a margin of six.
-- The worst device voltage of the bootswitch is 1.62 V at fast_hot, above VDD but within the 1.8 V rating.
-- The model's SNDR misses the 78 dB stretch at fast_hot, where flicker noise of the op-amp is highest.
+- The op-amp's slew reaches 3.53 to 3.92 V/us at tt and slow_cold, against a project row of 4 V/us. The first integrator's settling, which the slew serves, is met with a margin of six.
+- The worst device voltage of the bootswitch is 1.55, 1.53 and 1.62 V at tt, slow_cold and fast_hot, above VDD at each corner for under a nanosecond after the switch closes, but within the 1.8 V rating.
+- The noise estimate at fast_hot, 20.1 uV, is just over the error budget's 20 uV aim, although the model meets the 78 dB stretch there.
 - The chopped first integrator is not built.
