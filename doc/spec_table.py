@@ -59,7 +59,7 @@ def table(config, values_path):
             try:
                 value = float(record["value"])
             except ValueError:
-                continue
+                raise ValueError(f"{values_path}: {record['row']} at {record['where']} has no number: {record['value']!r}")
             values.setdefault((record["row"], corner), []).append(value)
 
     lines = ["| row | limit | unit | tt | slow_cold | fast_hot | source |",

@@ -32,11 +32,11 @@ The ibias pin takes 10 uA into a diode-connected nfet. The bit is high when the 
 
 The amp brings out the CMFB's sense inputs (senp, senn) and the sources of the output PMOS of each side (vddp, vddn) as pins of their own. The integrator joins them to the outputs and to vdd. A bench can then break every common-mode loop between the driven outputs and all that they drive, and read each output stage's quiescent current through a 0 V source, on the extracted amp as on its schematic. The cmc node takes the bias cell's CMFB current directly.
 
-The comparator is clocked by strobe, a copy of p1 taken ahead of p1's delay chain and gate, so it rises 2.4 to 4.7 ns before p1 (phases bench at the three corners, schematic, second CI run). The comparator has then decided before p1 connects the second integrator's CMFB refresh caps to its outputs. Its outputs pass through two long-channel inverters, which keep the bit changing 6.7 to 15.7 ns after clk rises (same run), against at least 5 ns.
+The comparator is clocked by strobe, a copy of p1 taken ahead of p1's delay chain and gate, so it rises 2.4 to 4.7 ns before p1 (phases bench at the three corners, schematic, CI run of commit f09e091). The comparator has then decided before p1 connects the second integrator's CMFB refresh caps to its outputs. Its outputs pass through two long-channel inverters, which keep the bit changing 6.7 to 15.7 ns after clk rises (same run), against at least 5 ns.
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 5d6e70e (`.ci/run`, which runs the tests and then `signoff run` on signoff/amp.toml and on signoff/modulator.toml). It exited 0 after 44.5 minutes: 210 tests passed and one is a listed expected failure, signoff/amp.toml gave SIGNOFF PASS, and signoff/modulator.toml gave SIGNOFF OPEN, with 66 of its 68 rows met, the two slew rows short and in `signoff/pending`, and its three planted faults caught. The amp and the bootswitch are drawn, so every bench simulates their extracted netlists (capacitance only), while bias, phases, comparator, dac_driver and the integrators' switched-capacitor networks are simulated from their schematics. The source column says which of the drawn cells a bench contains, and the model rows say that the SNDR is the behavioural model's. The noise figure is an estimate from .noise plus sampled kT/C, as the specification asks. The datasheet (doc/datasheet.md) lists every row of the run with its full figure.
+The figures below come from the CI run on a clean clone of commit 5d6e70e (`.ci/run`, which runs the tests and then `signoff run` on signoff/amp.toml and on signoff/modulator.toml). It exited 0 after 44.5 minutes: 210 tests passed and one is a listed expected failure, signoff/amp.toml gave SIGNOFF PASS, and signoff/modulator.toml gave SIGNOFF OPEN, with 66 of its 68 rows met, the two slew rows short and in `signoff/pending`, and its three planted faults caught. The amp and the bootswitch are drawn, so every bench simulates their extracted netlists (capacitance only), while bias, phases, comparator, dac_driver and the integrators' switched-capacitor networks are simulated from their schematics. The source column says which of the drawn cells a bench contains, and the model rows say that the SNDR is the behavioural model's. The noise figure is an estimate from .noise plus sampled kT/C, as the specification asks. A second CI run, on a clean clone of commit f09e091, which changes only documents, the datasheet's table generator, the recorded sweeps and the pending reasons, ended the same way in 43.6 minutes and gave the same figure in every row. The datasheet (doc/datasheet.md) lists every row with its full figure. Figures below that are named as from the CI run of f09e091 were read from that run's output alone.
 
 | row | limit | source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The figures below come from the CI run on a clean clone of commit 5d6e70e (`.ci/
 | lower of d1 and d0 at any instant (zero_input, project row) | at most 0.3 V | extracted amp and bootswitch | 0.006 | | |
 | bootswitch and vrefn switch settling to 0.5 mV (switch, project row) | at most 20 ns | extracted bootswitch | 14.6 | 18.7 | 12.1 |
 | worst voltage across two terminals of a bootswitch device (switch, project row) | at most 1.8 V | extracted bootswitch | 1.55 | 1.53 | 1.62 |
-| op-amp slew, steepest 5 ns chord, positive / negative (slew, project rows) | at least 4 V/us | extracted amp | 3.92 / 4.12 | 3.53 / 3.62 | 4.24 / 4.22 |
+| op-amp slew, steepest 5 ns chord, positive / negative (slew, project rows) | at least 4 V/us | extracted amp | 3.92 / 4.12 | 3.53 / 3.62 | 4.24 / 4.21 |
 | output range, positive side (slew, project rows) | 0.35 to 1.15 V | extracted amp | 0.080 to 1.405 | 0.137 to 1.280 | 0.083 to 1.461 |
 | output range, negative side (slew, project rows) | 0.35 to 1.15 V | extracted amp | 0.094 to 1.384 | 0.177 to 1.279 | 0.090 to 1.385 |
 | comparator hysteresis, resolution 0.047 mV (comparator, project row) | -1 to 1 mV | schematic | -0.047 | -0.047 | -0.047 |
@@ -107,15 +107,15 @@ The noise estimate at 70 C splits as follows, in uVrms (`signoff sim signoff/mod
 | int2 | 1.3 (1.3) | 1.3 (1.3) | 1.4 (1.4) |
 | total | 17.3 (17.0) | 16.7 (16.5) | 20.1 (20.0) |
 
-Within the flicker term the 6/6 um loads give about 6.7 uV and the pair about 4.9 uV at every corner. The rest is the p1 top-plate switch, which is off in p2 between the virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so it reads as a 1/f^2 density at the input: about 10 uV at fast_hot, where it leaks most, 2.7 uV at tt and 0.7 uV at slow_cold. In the circuit each p1 clears that charge, and without it fast_hot would read about 17 uV. The estimate therefore errs high. The .noise density already contains the 100 Ohm reference resistors and the bias cell, because they are in the analysed circuit. The second integrator's density is taken as the first's, since it is the same op-amp cell, and its fu is scaled by its feedback factor.
+Within the flicker term the 6/6 um loads give about 6.7 uV and the pair about 4.9 uV at every corner (`make budget`, the error budget's figures for the drawn op-amp). The rest is the p1 top-plate switch, which is off in p2 between the virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so it reads as a 1/f^2 density at the input: about 10 uV at fast_hot, where it leaks most, 2.7 uV at tt and 0.7 uV at slow_cold (`make budget`, from the per-generator .noise summary that the budget cites). In the circuit each p1 clears that charge, and without it fast_hot would read about 17 uV. The estimate therefore errs high. The .noise density already contains the 100 Ohm reference resistors and the bias cell, because they are in the analysed circuit. The second integrator's density is taken as the first's, since it is the same op-amp cell, and its fu is scaled by its feedback factor.
 
 The budget sizes the pair for the least worst-corner total and the loads as the smallest unit that keeps the worst total within 20 uV, which gives the drawn 4 x 25/1 um pair and 6/6 um loads. Its 8.45 uV white share asks for 3 x 18 um of Cc (1.98 pF), where 3 x 17.5 um (1.87 pF) is drawn, and the drawn amp's estimate of 20.1 uV at fast_hot is just over the 20 uV aim. With 3 x 18 um on a scratch copy of the drawn amp the noise bench still read 20.06 uV at fast_hot, while the slew fell by 0.1 V/us at slow_cold (`signoff sim`, extracted amp). The miss stands in `signoff/pending` with its three attempts, and the budget's test of the Miller unit is a listed expected failure.
 
 The budget reads the kit's BSIM4 noise parameters (NOIA to NOIC, EF, LINTNOI, RNOIA, RNOIB and the oxide and doping they need) from the tt, ss and ff sections of the combined models, together with each corner's length and MIM terms. The process corners change none of the noise parameters, so the corners differ mainly through fu, the MIM corner and the off switch.
 
-The loop decks hold one integrator in one phase after a start-up transient of their own over 30 clock cycles. Their .op agrees with the transient within 0.1 % on Iq and 0.1 mV on the output common mode. The common-mode probe sits between the driven outputs and everything they drive, so every common-mode loop passes it once. The inner path through Ci, the virtual grounds and the pair's tail, read with the CMFB held open at its sense inputs, has 23 to 38 dB of positive loop gain, and the whole common-mode loop 72 to 83 dB.
+The loop decks hold one integrator in one phase after a start-up transient of their own over 30 clock cycles. Their .op agrees with the transient within 0.9 % on Iq and 0.12 mV on the output common mode (all four loop decks at the three corners, CI run of commit f09e091, extracted amp). The common-mode probe sits between the driven outputs and everything they drive, so every common-mode loop passes it once. The inner path through Ci, the virtual grounds and the pair's tail, read with the CMFB held open at its sense inputs, has 23 to 39 dB of positive loop gain, and the whole common-mode loop 73 to 84 dB (same run).
 
-The settling figure moved from 0.0539 to 0.0540 mV when reltol was halved from 1e-4 to 5e-5 (`signoff sim` at tt, schematic, first circuit). The whole-modulator decks run at reltol 1e-4, because at the default reltol the comparator's latch flipped within one time step in one cycle at fast_hot. They count 256 cycles from cycle 32: a slow_cold run of 416 cycles gave 0.699219 over 256 cycles from any start between cycle 16 and 160.
+The settling figure moved from 0.0539 to 0.0540 mV when reltol was halved from 1e-4 to 5e-5 (`signoff sim` at tt, schematic, first circuit). The whole-modulator decks run at reltol 1e-4, because at the default reltol the comparator's latch flipped within one time step in one cycle at fast_hot. They count 256 cycles from cycle 32: the CI run's slow_cold modulator deck of commit f09e091, run again outside CI over 416 cycles (extracted amp and bootswitch), gave 0.699219 or 0.703125, the two counts next to 0.7, over 256 cycles from every start between cycle 16 and 160 in steps of 8.
 
 ### CPU time
 
@@ -167,17 +167,17 @@ The second integrator takes the first one's slew rate, because its op-amp is the
 
 SNDR is measured by `measure/sndr.py` from exactly 65536 bitstream samples (bit 1 at +0.5 V, bit 0 at -0.5 V) with a Hann window. The 1 kHz tone on bin 64 and two bins either side are the signal, and every other bin from 20 Hz to 4 kHz (bins 2 to 256), harmonics included, is noise and distortion. The measurement fails on a record of the wrong length, a tone off a bin, a level more than 1 dB from the expected one or a phase more than 90 degrees away, so a swapped bit polarity or a scale error can never produce a figure. Its pytest cases are in tests/test_sndr.py.
 
-`make sweep-amplitude` runs the model bench at the three corners and then the model from -100 to 0 dBFS with each corner's parameters. `make sweep-offset` moves the comparator offset over plus and minus three times 8.02 mV, the largest sigma of the comparator's mismatch runs. Both write their results, failures included, in doc/sweeps/, with the command in each file's first line. The recorded sweeps come from the model bench on the tree of commit 5d6e70e, and the datasheet (doc/datasheet.md) plots them.
+`make sweep-amplitude` runs the model bench at the three corners and then the model from -100 to 0 dBFS with each corner's parameters. `make sweep-offset` moves the comparator offset over plus and minus three times 8.02 mV, the largest sigma of the comparator's mismatch runs (fast_hot, schematic, CI run of commit 5d6e70e). Both write their results, failures included, in doc/sweeps/, with the command in each file's first line. The recorded sweeps come from the model bench on the tree of commit 5d6e70e, and the datasheet (doc/datasheet.md) plots them.
 
 ## Agreement
 
-The agreement bench (`benches/agreement.py`) runs the same block decks as the model bench, then the whole modulator on transistors at 0.2 V (benches/agreement.sp, the modulator deck that also writes both integrators' outputs). It reads the integrator outputs 5 ns before the clock edge that starts cycle 32, the first counted cycle, and starts the model from them and from the bit of cycle 31. Both then run the same 256 cycles, and the bench prints the difference of their ones densities. The transistor transient has no device noise and its MIM capacitors no local mismatch, so the model runs here without noise or capacitor mismatch. In a tt run (`signoff sim` on the tree of commit c8d3d66, counted from cycle 64) the first 36 bits of the two agreed bit for bit. A fit of the transistor run's integrator steps gave 0.9994 and 0.9989 of the model's gains, with offsets of -0.02 and -0.1 mV.
+The agreement bench (`benches/agreement.py`) runs the same block decks as the model bench, then the whole modulator on transistors at 0.2 V (benches/agreement.sp, the modulator deck that also writes both integrators' outputs). It reads the integrator outputs 5 ns before the clock edge that starts cycle 32, the first counted cycle, and starts the model from them and from the bit of cycle 31. Both then run the same 256 cycles, and the bench prints the difference of their ones densities. The transistor transient has no device noise and its MIM capacitors no local mismatch, so the model runs here without noise or capacitor mismatch. In a tt run (`signoff sim` on the tree of commit c8d3d66, extracted amp and bootswitch, counted from cycle 64) the first 36 bits of the two agreed bit for bit. A fit of the transistor run's integrator steps gave 0.9994 and 0.9989 of the model's gains, with offsets of -0.02 and -0.1 mV.
 
 ## Decimator
 
-The sinc3 decimate-by-64 filter (rtl/decimator.sv) is checked in Icarus against model/decimator.py, which gives each word and its valid flag at the edge where the RTL presents it. The cocotb bench (`make decimator`, or `benches/decimator/run.py` under signoff) drives five bitstreams, each after its own reset with the clock running: a 1 kHz tone at -6 dBFS and a 0.2 V DC input from the loop model, all ones, all zeros, and a seeded random stream whose density changes every 256 bits. The bit changes 5 to 40 ns after clk rises, and word and valid are compared at every cycle. The reset test starts from unknown inputs, asserts rst_n twice with the clock running, counts the output bits that are ever x or z, and fails if valid does not rise with the fourth word. The planted fault tests/faults/comb_short.patch (combs one bit short) gives failures = 13, the full-scale words of the all-ones stream. cocotb comes from PyPI (2.0.1).
+The sinc3 decimate-by-64 filter (rtl/decimator.sv) is checked in Icarus against model/decimator.py, which gives each word and its valid flag at the edge where the RTL presents it. The cocotb bench (`make decimator`, or `benches/decimator/run.py` under signoff) drives five bitstreams, each after its own reset with the clock running: a 1 kHz tone at -6 dBFS and a 0.2 V DC input from the loop model, all ones, all zeros, and a seeded random stream whose density changes every 256 bits. The bit changes 5 to 40 ns after clk rises, and word and valid are compared at every cycle. The reset test starts from unknown inputs, asserts rst_n twice with the clock running, counts the output bits that are ever x or z, and fails if valid does not rise with the fourth word. The planted fault tests/faults/comb_short.patch (combs one bit short) gives failures = 13, the full-scale words of the all-ones stream (fault run of the CI run of commit f09e091, RTL in Icarus). cocotb comes from PyPI (2.0.1).
 
-The decimator is taken through the kit's stock OpenROAD-flow-scripts flow on sky130hd by `make flow`, which runs flow/run.py on the configuration and constraints in flow/decimator/. Synthesis uses the slang front end with `-noabc`. The flow repairs timing at two corners, ss_n40C_1v40 and ff_100C_1v65, the Liberty nearest the 1.4 to 1.6 V supply, with a hold margin of 0.1 ns, at 40 % core utilization on two cores, and its KLayout DRC is run on the GDS. The script then times the final database and its SPEF in OpenSTA, one corner's Liberty at a time, with derates of 0.95 early and 1.05 late. The SDC places the bitstream 5 to 40 ns after clk and gives the consumer of word and valid 100 ns. It bounds the asynchronous rst_n to 20 ns in place of recovery and removal checks, because its release has no fixed phase to clk. The violations counted are route DRC, antenna, max slew, capacitance and fanout, and KLayout DRC. The die is 153.2 um square and holds 1005 cells, 142 of them flip-flops, besides 280 tap cells and the fill.
+The decimator is taken through the kit's stock OpenROAD-flow-scripts flow on sky130hd by `make flow`, which runs flow/run.py on the configuration and constraints in flow/decimator/. Synthesis uses the slang front end with `-noabc`. The flow repairs timing at two corners, ss_n40C_1v40 and ff_100C_1v65, the Liberty nearest the 1.4 to 1.6 V supply, with a hold margin of 0.1 ns, at 40 % core utilization on two cores, and its KLayout DRC is run on the GDS. The script then times the final database and its SPEF in OpenSTA, one corner's Liberty at a time, with derates of 0.95 early and 1.05 late. The SDC places the bitstream 5 to 40 ns after clk and gives the consumer of word and valid 100 ns. It bounds the asynchronous rst_n to 20 ns in place of recovery and removal checks, because its release has no fixed phase to clk. The violations counted are route DRC, antenna, max slew, capacitance and fanout, and KLayout DRC. In the flow bench of the CI run of commit f09e091 the die is 153.2 um square and holds 1005 cells, 142 of them flip-flops, besides 280 tap cells and the fill.
 
 ## Crossings
 
@@ -211,7 +211,7 @@ The amp (one op-amp with its battery and its CMFB) is drawn by layout/amp.py, a 
 - The Miller units are placed in the order A B B A A B, the battery caps mirrored about the centre, and the sense caps in A B B A between the two refresh caps.
 - The bootswitch's nfets with their body on bottom sit in a p-well isolated by deep n-well, whose n-well ring is tied to vdd. Its two pfets with their body on top have their own n-well. The amp places the bootswitch cell three times.
 
-`signoff run signoff/amp.toml` finds no DRC error in KLayout's kit deck or in Magic's full rules, netgen matches both cells, the amp's gain row holds on its extracted netlist at every corner (86.4, 82.3 and 83.4 dB, CI run), and its last line is SIGNOFF PASS. The amp covers 32278 um2 and the bootswitch 1878 um2. The planted fault tests/faults/pair_finger.patch wires one pair finger to the other input, and LVS catches it. Magic extracts the nulling resistors as sky130_fd_pr__res_high_po_1p41, the kit's wrapper of res_high_po at w = 1.41 um. In the amp's configuration the bias cell and the integrator's network are simulated from their schematics, as parts of the bench.
+`signoff run signoff/amp.toml` finds no DRC error in KLayout's kit deck or in Magic's full rules, netgen matches both cells, the amp's gain row holds on its extracted netlist at every corner (86.4, 82.4 and 83.4 dB, CI run of commit f09e091), and its last line is SIGNOFF PASS. The drawn amp covers 32278 um2 and the bootswitch 1878 um2 (the same run's area figures). The planted fault tests/faults/pair_finger.patch wires one pair finger to the other input, and LVS catches it. Magic extracts the nulling resistors as sky130_fd_pr__res_high_po_1p41, the kit's wrapper of res_high_po at w = 1.41 um. In the amp's configuration the bias cell and the integrator's network are simulated from their schematics, as parts of the bench.
 
 Benches probe the amp's inner nets by their schematic names, and the top cell carries a label on each of them. The extracted netlist names them with underscores.
 

@@ -20,7 +20,7 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Bootswitch overstress on rising steps.** The boost cap's bottom plate followed the input within picoseconds, so the gate reached a + VDD while b still lagged and one device saw 1.93 V at tt. A weak sampling device and a small MIM on the bottom plate now make it rise no faster than b follows a. The worst device voltage is 1.61 V at fast_hot.
 - **Bootswitch slow to open near 1.15 V.** The release nfet had only VDD - Vin, about 0.25 V, of gate drive, and the gate stayed up to 1.5 V above the bottom plate at turn-off. The switch now opens by pulling the bottom plate down while the boost pfet still ties the gate to the top plate, and the control node rises only once the bottom plate is low.
 - **Bootswitch stuck on for a whole phase at slow_cold.** With 1.15 V in, equal reset and sampling devices left the bottom plate at 0.47 V and the gate at 1.78 V, so the switch overlapped the vrefn switch. The reset device is now eight times stronger.
-- **Bootswitch devices above VDD at the 'on' edge.** The drawn cell's worst device voltage is 1.553 V at tt, 1.526 V at slow_cold and 1.621 V at fast_hot (switch bench, CI run of commit 5d6e70e), against a VDD of 1.5, 1.4 and 1.6 V; the 1.8 V row is met. Two transients cause it. At tt and slow_cold the gate floats for a moment as control falls, and about 8 fF of wiring between the control and gate trunks pulls it 0.05 to 0.11 V below vss, so xcharge's gate sees the top plate plus that. At fast_hot the bottom plate is released before the main device closes on a load held at the other end of the range (1.15 V onto 0.35 V across 1 pF from 1 kOhm). a then falls by 0.5 V within 0.3 ns and pulls the bottom plate, the main device's p-well body, 20 mV below vss through its junctions, so xcontrolafter and xcontroldown see VDD plus the undershoot. Three changes were tried on edited copies of the extracted netlist that `signoff sim signoff/modulator.toml switch` wrote at fast_hot and slow_cold: (1) the wiring capacitance from control to gate and to bottom cut from 7.7 and 7.3 fF to 0.5 fF each, which is what trunks placed apart in the channel would aim at: 1.471 V at slow_cold and 17.35 ns of settling there, but 1.662 V at fast_hot, where the bottom plate now fell 62 mV below vss; (2) on top of (1), the reset released later through a longer inverter pull-down (L of 0.3, 0.5 and 1 um): 1.675, 1.690 and 1.655 V at fast_hot; (3) on top of (1), more bottom-plate capacitance to vss (xslow of 4.5, 6 and 8 um a side): 1.650, 1.639 and 1.627 V at fast_hot, with 19.15, 22.1 and 27.9 ns of settling at slow_cold against 20 ns. None holds every device within VDD, and the drawn cell stays as it is, listed in signoff/pending.
+- **Bootswitch devices above VDD at the 'on' edge.** The drawn cell's worst device voltage is 1.553 V at tt, 1.526 V at slow_cold and 1.621 V at fast_hot (switch bench, CI run of commit 5d6e70e), against a VDD of 1.5, 1.4 and 1.6 V; the 1.8 V row is met. Two transients cause it. At tt and slow_cold the gate floats for a moment as control falls, and about 8 fF of extracted wiring capacitance between the control and gate nets pulls it 0.05 to 0.11 V below vss, so xcharge's gate sees the top plate plus that. At fast_hot the bottom plate is released before the main device closes on a load held at the other end of the range (1.15 V onto 0.35 V across 1 pF from 1 kOhm). a then falls by 0.5 V within 0.4 ns and pulls the bottom plate, the main device's p-well body, 20 mV below vss through its junctions, so xcontrolafter and xcontroldown see VDD plus the undershoot. Three changes were tried on edited copies of the extracted netlist that `signoff sim signoff/modulator.toml switch` wrote at fast_hot and slow_cold: (1) the wiring capacitance from control to gate and to bottom cut from 7.7 and 7.3 fF to 0.5 fF each: 1.471 V at slow_cold and 17.35 ns of settling there, but 1.662 V at fast_hot, where the bottom plate now fell 62 mV below vss; (2) on top of (1), the reset released later through a longer inverter pull-down (L of 0.3, 0.5 and 1 um): 1.675, 1.690 and 1.655 V at fast_hot; (3) on top of (1), more bottom-plate capacitance to vss (xslow of 4.5, 6 and 8 um a side): 1.650, 1.639 and 1.627 V at fast_hot, with 19.15, 22.1 and 27.9 ns of settling at slow_cold against 20 ns. None holds every device within VDD, and the drawn cell stays as it is, listed in signoff/pending.
 - **vrefn switch too slow at slow_cold.** At w = 2 um the integrator's nfet_01v8_lvt vrefn switch took 26 ns to settle from 1.15 V, against the 20 ns project row. It is now 4 um, as in the switch bench, for 12 ns.
 - **Comparator hysteresis above 1 mV.** The SR latch's gates loaded the two StrongARM outputs differently depending on the stored state. Identical two-inverter buffers now sit on both sides, and the power-up skew is only in the latch's feedback pfets.
 - **Comparator strobed into the CMFB refresh kick.** The comparator decided on p1, the edge that connects the second integrator's refresh caps to its outputs. The kick reaches 40 to 67 mV a few ns after p1 rises, and a decision within 0.05 mV of the threshold was still open when it arrived. The comparator is now clocked by strobe, a copy of p1 taken before the delay chain (design review R19).
