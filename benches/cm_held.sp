@@ -50,11 +50,15 @@ let refcm = (v(vrefp) + v(vrefn))/2
 meas tran cm_pos avg cmpos from=189.7u to=190.6765625u
 meas tran cm_neg avg cmneg from=189.7u to=190.6765625u
 meas tran cm_ref avg refcm from=189.7u to=190.6765625u
-let cm_held_pos_mv = 1000*abs(cm_pos - cm_ref)
-let cm_held_neg_mv = 1000*abs(cm_neg - cm_ref)
+let cm_error_pos_mv = 1000*(cm_pos - cm_ref)
+let cm_error_neg_mv = 1000*(cm_neg - cm_ref)
+let cm_held_pos_mv = abs(cm_error_pos_mv)
+let cm_held_neg_mv = abs(cm_error_neg_mv)
 echo "held_diff_pos_v = $&diff_pos"
 echo "held_diff_neg_v = $&diff_neg"
 echo "cm_held_pos_mv = $&cm_held_pos_mv"
 echo "cm_held_neg_mv = $&cm_held_neg_mv"
+echo "cm_error_pos_mv = $&cm_error_pos_mv"
+echo "cm_error_neg_mv = $&cm_error_neg_mv"
 .endc
 .end
