@@ -8,21 +8,33 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import MeasureError, read_params, read_table
-from measure.noise import band_integral, estimate, in_band_gain, ktc_v2, opamp_terms
+from measure import MeasureError, read_params
+from measure.noise import (band_integral, charge_band_power, class_of, estimate, folded_band_power,
+                           generators, in_band_gain, ktc_v2, model_noise, read_classes, read_raw, split)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "noise_known"
 KT70 = 1.380649e-23 * 343.15
 WHITE = 13e-9 ** 2              # V^2/Hz of the known case
 FLICKER = 9.25e-12              # V^2 of the known case's 1/f part, times Hz
-GRID = np.logspace(0, 8, 161)
+POLE = 20e6                     # Hz
+GRID = np.logspace(1, 10, 361)
+FS = 1.024e6
+BAND_WIDTH = 3980.0
 
-SIZES = dict(cs1=1e-12, ci1=2e-12, cs2=0.25e-12, ci2=0.5e-12, fs=1.024e6)
+SIZES = dict(cs1=1e-12, ci1=2e-12, cs2=0.25e-12, ci2=0.5e-12, fs=FS)
 
 
-def flat(level=WHITE):
-    return GRID, np.full(GRID.size, math.sqrt(level))
+def lowpass(level=WHITE):
+    return level / (1 + (GRID / POLE) ** 2)
+
+
+def flicker_in_band_with_aliases(level, top):
+    """K/f over the band and over each alias of it below `top`."""
+    power = level * math.log(4000 / 20)
+    for k in range(1, int((top - 4000) // FS) + 1):
+        power += level * (math.log((k * FS - 20) / (k * FS - 4000)) + math.log((k * FS + 4000) / (k * FS + 20)))
+    return power
 
 
 # KNOWN ANSWERS
@@ -41,28 +53,6 @@ def test_band_edge_gain():
     assert in_band_gain(0.5, 4000.0, 1.024e6) == pytest.approx(20.372, rel=1e-4)
 
 
-def test_flat_density_gives_closed_form():
-    flicker, white = opamp_terms(*flat(), fu=9e6)
-    assert flicker == pytest.approx(0.0, abs=1e-6 * WHITE * 4000)
-    assert math.sqrt(white) == pytest.approx(math.sqrt(WHITE * math.pi / 2 * 9e6 / 128), rel=1e-9)
-    assert math.sqrt(white) == pytest.approx(4.3204e-6, rel=1e-4)
-
-
-def test_factor_of_two_in_fu_is_caught():
-    _, white = opamp_terms(*flat(), fu=9e6)
-    _, doubled = opamp_terms(*flat(), fu=18e6)
-    assert doubled == pytest.approx(2 * white, rel=1e-9)
-
-
-def test_inverse_f_density_integrates_to_log():
-    density = np.sqrt(WHITE + FLICKER / GRID)
-    flicker, white = opamp_terms(GRID, density, fu=9e6)
-    assert flicker == pytest.approx(FLICKER * math.log(200), rel=1e-3)
-    # the flat part is read where the 1/f tail is small, never below it
-    assert white >= WHITE * math.pi / 2 * 9e6 / 128
-    assert white == pytest.approx(WHITE * math.pi / 2 * 9e6 / 128, rel=0.01)
-
-
 def test_power_law_integral_off_grid():
     # nfet_01v8 flicker slope, band edges between grid points
     grid = np.logspace(0.05, 7.05, 141)
@@ -71,70 +61,214 @@ def test_power_law_integral_off_grid():
     assert band_integral(grid, density) == pytest.approx(expected, rel=1e-9)
 
 
+def test_single_pole_folds_to_its_noise_bandwidth():
+    # W pi/2 fp over all frequencies, spread evenly over fs/2 by sampling
+    folded = folded_band_power(GRID, lowpass(), FS)
+    assert folded == pytest.approx(WHITE * math.pi / 2 * POLE / 128, rel=0.01)
+
+
+def test_factor_of_two_in_bandwidth_is_caught():
+    single = folded_band_power(GRID, lowpass(), FS)
+    doubled = folded_band_power(GRID, WHITE / (1 + (GRID / (2 * POLE)) ** 2), FS)
+    assert doubled == pytest.approx(2 * single, rel=0.01)
+
+
+def test_density_rising_above_fu_counts():
+    # a peak near fu adds power that a floor times a single pole would miss
+    peaked = lowpass() * (1 + 3 * np.exp(-np.log(GRID / 5e6) ** 2))
+    assert folded_band_power(GRID, peaked, FS) > 1.3 * folded_band_power(GRID, lowpass(), FS)
+
+
+def test_flicker_stays_in_band():
+    folded = folded_band_power(GRID, FLICKER / GRID, FS)
+    assert folded == pytest.approx(flicker_in_band_with_aliases(FLICKER, GRID[-1]), rel=1e-3)
+    assert folded == pytest.approx(FLICKER * math.log(200), rel=0.02)
+
+
+def test_sweep_short_of_cutoff_fails():
+    with pytest.raises(MeasureError, match="beyond the sweep"):
+        folded_band_power(GRID[GRID <= 1e8], lowpass()[GRID <= 1e8], FS)
+
+
+def test_sweep_short_of_aliases_fails():
+    short = GRID <= 1e7
+    with pytest.raises(MeasureError, match="multiples of fs"):
+        folded_band_power(GRID[short], lowpass()[short], FS)
+
+
+def test_current_on_a_virtual_ground_is_charge_per_cycle():
+    # i integrates on Ci at the outputs; each cycle it moves i/fs against Cs
+    current = 4e-30
+    output = current / (2 * math.pi * GRID * 2e-12) ** 2
+    power = charge_band_power(GRID, output, ci=2e-12, cs=1e-12, fs=FS)
+    assert power == pytest.approx(current * BAND_WIDTH / (FS * 1e-12) ** 2, rel=1e-9)
+    assert charge_band_power(GRID, output, ci=2e-12, cs=2e-12, fs=FS) == pytest.approx(power / 4, rel=1e-9)
+
+
+# GENERATORS AND CLASSES
+
+
+def test_generator_names():
+    density = np.full(3, 1e-9)
+    vectors = {
+        "onoise.m.xamp.xmip1.msky130_fd_pr__pfet_01v8.id": density,
+        "onoise.m.xamp.xmip1.msky130_fd_pr__pfet_01v8.1overf": density,
+        "onoise.m.xamp.xmip1.msky130_fd_pr__pfet_01v8": density * math.sqrt(2),
+        "onoise_r.xamp.x117.x0.rbody_thermal": density,
+        "onoise_r.xamp.x117.x0.rbody": density,
+        "onoise_rrefp_thermal": density,
+        "onoise_rrefp_1overf": 0 * density,
+        "onoise_rrefp": density,
+        "onoise_spectrum": density * 2,
+        "inoise_spectrum": density,
+    }
+    found = sorted((device, kind) for device, kind, _ in generators(vectors))
+    assert found == [("rrefp", "flicker"), ("rrefp", "thermal"),
+                     ("xamp.x117.x0.rbody", "thermal"),
+                     ("xamp.xmip1.msky130_fd_pr__pfet_01v8", "flicker"),
+                     ("xamp.xmip1.msky130_fd_pr__pfet_01v8", "thermal")]
+
+
+def test_generators_that_miss_the_total_fail():
+    density = np.full(3, 1e-9)
+    vectors = {"onoise_rrefp_thermal": density, "onoise_spectrum": 2 * density,
+               "onoise.d.xamp.xd1.shot": density}
+    with pytest.raises(MeasureError, match="add up"):
+        generators(vectors)
+
+
+def test_plot_without_generators_fails():
+    with pytest.raises(MeasureError, match="summary"):
+        generators({"onoise_spectrum": np.ones(3), "inoise_spectrum": np.ones(3)})
+
+
+def test_longest_class_path_wins(tmp_path):
+    path = tmp_path / "classes.txt"
+    path.write_text("switch vground xnet.xmtp1\nnetwork sampled xnet\nopamp sampled xamp\n")
+    classes = read_classes(path)
+    assert class_of("xnet.xmtp1.msky130_fd_pr__nfet_01v8", classes) == ("switch", "vground")
+    assert class_of("xnet.xmtp2.msky130_fd_pr__nfet_01v8", classes) == ("network", "sampled")
+    assert class_of("xamp.x10.msky130_fd_pr__pfet_01v8", classes) == ("opamp", "sampled")
+    # a path component must match whole
+    with pytest.raises(MeasureError, match="no class"):
+        class_of("xampx.x10", classes)
+
+
+@pytest.mark.parametrize("text", ["", "opamp xamp\n", "opamp held xamp\n", "opamp sampled xamp\nswitch vground xamp\n"])
+def test_bad_class_file_fails(tmp_path, text):
+    path = tmp_path / "classes.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_classes(path)
+
+
+# PLANTED CONDUCTANCES
+
+PLANTED = """planted conductance on the virtual grounds of an ideal integrator
+.temp 70
+vref ref 0 dc 0 ac 1
+rdacp ref bp 1k
+rdacn ref bn 1k
+csp tp bp 1p
+csn tn bn 1p
+rtopp tp vgn 5k
+rtopn tn vgp 5k
+cip vgn outp 2p
+cin vgp outn 2p
+eampp outp 0 0 vgn 1e6
+eampn outn 0 0 vgp 1e6
+rdcp vgn 0 1e15
+rdcn vgp 0 1e15
+rplant {nodes} 1e9
+ecsp csp 0 tp bp 1
+ecsn csn 0 tn bn 1
+.control
+set filetype=ascii
+noise v(outp,outn) vref dec 20 10 100meg 1
+setplot previous
+write output.raw
+noise v(csp,csn) vref dec 20 10 1g 1
+setplot previous
+write sampled.raw
+.endc
+.end
+"""
+PLANTED_CLASSES = "switch vground rplant\nnetwork sampled rdacp rdacn rtopp rtopn\nbench vground rdcp rdcn\n"
+
+
+def planted_split(tmp_path, nodes):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    (tmp_path / "planted.sp").write_text(PLANTED.format(nodes=nodes))
+    result = subprocess.run(["ngspice", "-b", "planted.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    (tmp_path / "classes.txt").write_text(PLANTED_CLASSES)
+    return split(read_raw(tmp_path / "sampled.raw"), read_raw(tmp_path / "output.raw"),
+                 read_classes(tmp_path / "classes.txt"), ci=2e-12, cs=1e-12, fs=FS)
+
+
+@pytest.mark.parametrize("nodes, factor", [("vgn 0", 1), ("vgp vgn", 2)])
+def test_planted_conductance_is_charge_per_cycle(tmp_path, nodes, factor):
+    # 1 nS on one virtual ground moves its current's charge once; across both it moves it out of
+    # one and into the other, twice the differential charge
+    powers = planted_split(tmp_path, nodes)
+    charge = 4 * KT70 * 1e-9 * BAND_WIDTH / (FS * 1e-12) ** 2
+    assert math.sqrt(powers[("switch", "thermal")] / charge) == pytest.approx(factor, rel=0.01)
+
+
+def test_planted_network_samples_its_ktc(tmp_path):
+    # the p2 switches' own noise across Cs1, both sides, one phase, folded: 2 kT/(Cs OSR)
+    powers = planted_split(tmp_path, "vgn 0")
+    assert powers[("network", "thermal")] == pytest.approx(2 * KT70 / (1e-12 * 128), rel=0.01)
+
+
+# ESTIMATE
+
+
+def known_runs(folder=CASE):
+    return dict(sampled=read_raw(folder / "sampled.raw"), output=read_raw(folder / "output.raw"),
+                classes=read_classes(folder / "classes.txt"))
+
+
 def test_estimate_of_known_case():
-    terms = estimate(noise1=(GRID, np.sqrt(WHITE + FLICKER / GRID)), noise2=flat(),
-                     fu1=9e6, fu2=6.5e6, ref_bias_uvrms=4.5, temp_c=70.0, **SIZES)
-    gain = 0.5 / (2 * math.sin(math.pi * 4000 / 1.024e6))
-    int2 = math.sqrt(4 * KT70 / (0.25e-12 * 128) + WHITE * math.pi / 2 * 6.5e6 / 128) / gain
-    expected = dict(ktc1=12.168, flicker1=math.sqrt(FLICKER * math.log(200)) * 1e6,
-                    white1=4.3204, int2=int2 * 1e6, ref_bias=4.5)
+    terms = estimate(**known_runs(), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
+    white1 = WHITE * math.pi / 2 * POLE / 128
+    flicker1 = FLICKER * math.log(200)
+    gain = 0.5 / (2 * math.sin(math.pi * 4000 / FS))
+    int2 = math.sqrt(4 * KT70 / (0.25e-12 * 128) + flicker1 + white1 * 6.5 / 9) / gain
+    expected = dict(ktc1=12.168, flicker1=math.sqrt(flicker1) * 1e6, white1=math.sqrt(white1) * 1e6,
+                    switch1=math.sqrt(4e-30 * BAND_WIDTH) / (FS * 1e-12) * 1e6,
+                    reference=math.sqrt(0.5e-9 ** 2 * math.pi / 2 * POLE / 128) * 1e6, int2=int2 * 1e6)
     for name, value in expected.items():
-        assert terms[name] == pytest.approx(value, rel=0.005), name
+        assert terms[name] == pytest.approx(value, rel=0.01), name
     total = math.sqrt(sum(value ** 2 for value in expected.values()))
-    assert terms["input"] == pytest.approx(total, rel=0.005)
+    assert terms["input"] == pytest.approx(total, rel=0.01)
+    assert terms["bench1"] == pytest.approx(math.sqrt(2e-9 ** 2 * math.pi / 2 * POLE / 128) * 1e6, rel=0.01)
+    assert terms["network1"] == 0.0
+
+
+def test_bench_generators_stay_out_of_the_total():
+    terms = estimate(**known_runs(), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
+    counted = ("ktc1", "flicker1", "white1", "switch1", "reference", "int2")
+    assert terms["input"] == pytest.approx(math.sqrt(sum(terms[name] ** 2 for name in counted)), rel=1e-12)
 
 
 def test_factor_of_two_in_cs1_moves_estimate():
-    base = estimate(noise1=flat(), noise2=flat(), fu1=9e6, fu2=6.5e6, ref_bias_uvrms=0.0,
-                    temp_c=70.0, **SIZES)
-    sizes = SIZES | dict(cs1=2e-12)
-    doubled = estimate(noise1=flat(), noise2=flat(), fu1=9e6, fu2=6.5e6, ref_bias_uvrms=0.0,
-                       temp_c=70.0, **sizes)
+    base = estimate(**known_runs(), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
+    doubled = estimate(**known_runs(), fu1=9e6, fu2=6.5e6, temp_c=70.0, **(SIZES | dict(cs1=2e-12)))
     assert doubled["ktc1"] == pytest.approx(base["ktc1"] / math.sqrt(2), rel=1e-9)
-    # int1's gain doubles with Cs1 at a fixed Ci1
-    assert doubled["int2"] == pytest.approx(base["int2"] / 2, rel=1e-9)
+    # charge per cycle falls with Cs1, and Ci1 fixed keeps the current read at the outputs
+    assert doubled["switch1"] == pytest.approx(base["switch1"] / 2, rel=1e-9)
+    assert doubled["white1"] == pytest.approx(base["white1"], rel=1e-12)
 
 
-# BAD INPUT
-
-
-def test_too_few_points_in_band_fail():
-    grid = np.logspace(0, 8, 17)
-    with pytest.raises(MeasureError, match="points between"):
-        opamp_terms(grid, np.full(grid.size, 13e-9), fu=9e6)
-
-
-def test_density_short_of_band_fails():
-    grid = np.logspace(2, 8, 121)
-    with pytest.raises(MeasureError, match="spans"):
-        opamp_terms(grid, np.full(grid.size, 13e-9), fu=9e6)
-
-
-def test_no_flat_points_below_fu_fail():
-    with pytest.raises(MeasureError, match="fu"):
-        opamp_terms(*flat(), fu=30e3)
-
-
-def test_density_below_flat_part_in_band_fails():
-    density = np.where(GRID < 1e4, 5e-9, 13e-9)
-    with pytest.raises(MeasureError, match="below its flat part"):
-        opamp_terms(GRID, density, fu=9e6)
-
-
-@pytest.mark.parametrize("damage", ["nan", "zero", "negative", "unsorted"])
-def test_damaged_density_fails(damage):
-    grid, density = flat()
-    grid, density = grid.copy(), density.copy()
-    if damage == "nan":
-        density[50] = np.nan
-    elif damage == "zero":
-        density[50] = 0.0
-    elif damage == "negative":
-        density[50] = -13e-9
-    else:
-        grid[[50, 51]] = grid[[51, 50]]
-    with pytest.raises(MeasureError):
-        opamp_terms(grid, density, fu=9e6)
+def test_class_with_no_place_in_the_estimate_fails(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASE, folder)
+    (folder / "classes.txt").write_text((CASE / "classes.txt").read_text().replace("bench", "board"))
+    with pytest.raises(MeasureError, match="neither counted nor reported"):
+        estimate(**known_runs(folder), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
 
 
 @pytest.mark.parametrize("change", [
@@ -143,14 +277,43 @@ def test_damaged_density_fails(damage):
     dict(fu1=9.0),
     dict(fu2=float("nan")),
     dict(fs=-1.024e6),
-    dict(ref_bias_uvrms=-1.0),
     dict(temp_c=float("inf")),
 ])
 def test_bad_parameters_fail(change):
-    values = dict(noise1=flat(), noise2=flat(), fu1=9e6, fu2=6.5e6, ref_bias_uvrms=4.5,
-                  temp_c=70.0, **SIZES) | change
+    values = dict(**known_runs(), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES) | change
     with pytest.raises(MeasureError):
         estimate(**values)
+
+
+def test_model_parameters_reproduce_the_terms():
+    white, flicker = model_noise(CASE, fu1=9e6, fs=FS)
+    terms = estimate(**known_runs(), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
+    assert math.sqrt(white * math.pi / 2 * 9e6 / 128) * 1e6 == pytest.approx(terms["white1"], rel=1e-9)
+    assert math.sqrt(flicker * math.log(200)) * 1e6 == pytest.approx(terms["flicker1"], rel=1e-9)
+
+
+# RAW FILES
+
+
+@pytest.mark.parametrize("damage", ["truncated", "nan", "complex", "no_values", "count"])
+def test_damaged_raw_file_fails(tmp_path, damage):
+    text = (CASE / "sampled.raw").read_text()
+    if damage == "truncated":
+        text = text[:len(text) // 2]
+    elif damage == "nan":
+        lines = text.splitlines()
+        lines[-5] = "\tnan"
+        text = "\n".join(lines)
+    elif damage == "complex":
+        text = text.replace("Flags: real", "Flags: complex")
+    elif damage == "no_values":
+        text = text.replace("Values:", "")
+    else:
+        text = text.replace("No. Variables: 12", "No. Variables: 11")
+    path = tmp_path / "sampled.raw"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_raw(path)
 
 
 def test_params_file(tmp_path):
@@ -193,13 +356,12 @@ def test_post_prints_known_case():
     result = run_post(CASE)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    assert list(printed) == ["input_uvrms", "ktc1_uvrms", "flicker1_uvrms", "white1_uvrms",
-                             "int2_uvrms", "ref_bias_uvrms"]
-    terms = estimate(noise1=read_table(CASE / "noise1.txt"), noise2=read_table(CASE / "noise2.txt"),
-                     fu1=9e6, fu2=6.5e6, ref_bias_uvrms=4.5, temp_c=70.0, **SIZES)
+    assert list(printed) == ["input_uvrms", "ktc1_uvrms", "flicker1_uvrms", "white1_uvrms", "switch1_uvrms",
+                             "reference_uvrms", "int2_uvrms", "network1_uvrms", "bench1_uvrms"]
+    terms = estimate(**known_runs(), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
     assert printed["input_uvrms"] == pytest.approx(terms["input"], abs=1e-4)
     assert printed["ktc1_uvrms"] == pytest.approx(12.168, rel=1e-3)
-    assert printed["flicker1_uvrms"] == pytest.approx(7.0007, rel=2e-3)
+    assert printed["flicker1_uvrms"] == pytest.approx(7.0007, rel=0.01)
 
 
 def test_post_reads_temperature():
@@ -207,29 +369,32 @@ def test_post_reads_temperature():
     assert cold["ktc1_uvrms"] == pytest.approx(12.168 * math.sqrt(273.15 / 343.15), rel=1e-3)
 
 
-@pytest.mark.parametrize("damage", ["no_noise2", "no_params", "missing_name", "garbled", "nan", "few_points",
-                                    "no_temp"])
+@pytest.mark.parametrize("damage", ["no_sampled", "no_output", "no_classes", "no_params", "missing_name",
+                                    "unclassed", "garbled", "few_points", "no_temp"])
 def test_post_fails_on_bad_run_folder(tmp_path, damage):
     folder = tmp_path / "run"
     shutil.copytree(CASE, folder)
     temp = "70"
-    if damage == "no_noise2":
-        (folder / "noise2.txt").unlink()
+    if damage == "no_sampled":
+        (folder / "sampled.raw").unlink()
+    elif damage == "no_output":
+        (folder / "output.raw").unlink()
+    elif damage == "no_classes":
+        (folder / "classes.txt").unlink()
     elif damage == "no_params":
         (folder / "params.txt").unlink()
     elif damage == "missing_name":
         lines = (folder / "params.txt").read_text().splitlines()
         (folder / "params.txt").write_text("\n".join(line for line in lines if not line.startswith("fu1_hz")))
+    elif damage == "unclassed":
+        lines = (folder / "classes.txt").read_text().splitlines()
+        (folder / "classes.txt").write_text("\n".join(line for line in lines if not line.startswith("reference")))
     elif damage == "garbled":
-        with open(folder / "noise1.txt", "a") as handle:
-            handle.write("Error: vector inoise_spectrum not found\n")
-    elif damage == "nan":
-        lines = (folder / "noise1.txt").read_text().splitlines()
-        lines[60] = lines[60].split()[0] + "  nan"
-        (folder / "noise1.txt").write_text("\n".join(lines) + "\n")
+        with open(folder / "output.raw", "a") as handle:
+            handle.write("Error: vector onoise_spectrum not found\n")
     elif damage == "few_points":
-        lines = (folder / "noise1.txt").read_text().splitlines()
-        (folder / "noise1.txt").write_text("\n".join(lines[::8]) + "\n")
+        text = (folder / "output.raw").read_text().replace("No. Points: 141", "No. Points: 140")
+        (folder / "output.raw").write_text(text)
     else:
         temp = None
     result = run_post(folder, temp)
