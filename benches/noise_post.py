@@ -5,11 +5,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, environment_number, read_params, read_table  # noqa: E402
-from measure.noise import estimate  # noqa: E402
+from measure import MeasureError, environment_number, read_params  # noqa: E402
+from measure.noise import estimate, read_classes, read_raw  # noqa: E402
 
-PARAMS = ("fu1_hz", "fu2_hz", "cs1_f", "ci1_f", "cs2_f", "ci2_f", "fs_hz", "ref_bias_uvrms")
-TERMS = ("ktc1", "flicker1", "white1", "int2", "ref_bias")
+PARAMS = ("fu1_hz", "fu2_hz", "cs1_f", "ci1_f", "cs2_f", "ci2_f", "fs_hz")
+TERMS = ("ktc1", "flicker1", "white1", "switch1", "reference", "int2", "network1", "bench1")
 
 
 def main():
@@ -22,11 +22,11 @@ def main():
         folder = Path(folder)
         params = read_params(folder / "params.txt", PARAMS)
         terms = estimate(
-            noise1=read_table(folder / "noise1.txt"),
-            noise2=read_table(folder / "noise2.txt"),
+            sampled=read_raw(folder / "sampled.raw"), output=read_raw(folder / "output.raw"),
+            classes=read_classes(folder / "classes.txt"),
             fu1=params["fu1_hz"], fu2=params["fu2_hz"],
             cs1=params["cs1_f"], ci1=params["ci1_f"], cs2=params["cs2_f"], ci2=params["ci2_f"],
-            fs=params["fs_hz"], ref_bias_uvrms=params["ref_bias_uvrms"], temp_c=temp_c)
+            fs=params["fs_hz"], temp_c=temp_c)
     except MeasureError as error:
         print(f"noise_post: {error}", file=sys.stderr)
         return 1
