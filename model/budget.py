@@ -27,15 +27,13 @@ CORNERS = {"tt": ("tt", "nom"), "slow_cold": ("ss", "high"), "fast_hot": ("ff", 
 
 # ALLOWANCES, uVrms
 KTC1_ALLOWANCE = 12.5
-WHITE1_ALLOWANCE = 8.45         # at fast_hot, where fu is highest
+WHITE1_ALLOWANCE = 14.0         # the aim less kT/C, flicker and int2 at fast_hot
 
 # LOOP
 A1 = 0.5                        # Cs1/Ci1
 A2 = 0.5                        # Cs2/Ci2
 CS2_OVER_CS1 = 0.25
 CP = 0.5e-12                    # virtual ground parasitic, pair gates included
-CP_PROBE = 0.04e-12             # wiring and switch junctions on the network side of the loop probe
-PAIR_GATE_FRACTION = 0.46       # cgg of a pair finger over W L Cox, from the noise deck's .op
 CAP_STEP = 0.25e-12
 FU_FLOOR = 6.0e6                # 20 % over the 5 MHz row
 INT2_FU_RATIO = 0.4 / 0.57      # int2's beta over int1's, as the noise deck scales fu
@@ -70,11 +68,20 @@ MOBILITY_EXPONENT = {"n": -1.62, "p": -1.01}  # ueff against kelvin, the sweep a
 BODY_RATIO = {"n": 0.24, "p": 0.28}        # gmbs/gm
 
 # OFF TOP-PLATE SWITCH
-# In p2 the p1 top-plate switch is off between a virtual ground and vss. .noise integrates its channel
-# noise current on Ci with no reset, so the noise deck reads it as a 1/f^2 density at the input,
-# although each p1 clears it in the circuit. Its current density, A^2/Hz at 70 C, comes from a
-# per-generator .noise summary of a copy of the noise deck (signoff sim at each corner, schematic).
+# In p2 the p1 top-plate switch is off between a virtual ground and vss. Its channel noise current
+# is charge per cycle, referred to the input through 1/(fs Cs1). The current density, A^2/Hz at
+# 70 C, comes from a per-generator .noise summary of a copy of the noise deck (signoff sim at each
+# corner, schematic).
 SWITCH_CURRENT = {"tt": 2.74e-32, "slow_cold": 2.35e-33, "fast_hot": 3.06e-31}
+
+# SAMPLED WHITE NOISE
+# The noise bench folds the op-amp's thermal noise across Cs1 over all frequencies. Above fu the
+# density rises (the output stage, the battery and the CMFB), so the sampled term exceeds the first
+# stage's density folded over pi/2 fu. The budget scales that by the ratio the bench gives for the
+# drawn op-amp at each corner, and takes the ratio as fixed when Cc moves, which errs high for a
+# smaller Cc because only the first stage's part grows with fu.
+# Noise bench on the drawn amp (3 x 17.5 um), extracted, signoff sim at the three corners.
+WHITE_EXCESS = {"tt": 1.83, "slow_cold": 1.80, "fast_hot": 1.81}
 
 # OUTPUT STAGE
 PHASE_MARGIN_DEG = 65.0
@@ -82,6 +89,7 @@ OUTPUT_GM_OVER_ID = 10.0        # each output device near VSG 1.0 to 1.15 V
 X_NODE_CAP = 0.3e-12
 OUTPUT_WIRE_CAP = 0.1e-12
 IQ_WINDOW = 0.25
+IQ_DRAWN = 15e-6                # output-stage Iq a side
 
 
 def kelvin(temp_c):
@@ -280,21 +288,18 @@ def device(name, width, length, current, process, temp_c):
 
 
 def opamp_noise(design, corner, temp_c=TEMP_C):
-    """Pair and load densities at the loop probe, both sides.
+    """Pair and load densities across Cs1, both sides.
 
-    A side's current noise reaches the pair's gates through that side's gm. The probe sits on
-    the network side of the pair's gate capacitance, which divides the gate voltage with the
-    network's, so v^2 = 2 (fingers Sid_pair + units Sid_load) / gm_side^2 (1 + Cgate / Cnet)^2.
+    A side's current noise reaches the pair's gates through that side's gm, and in band the loop
+    puts the same voltage on the virtual ground, so v^2 = 2 (fingers Sid_pair + units Sid_load) / gm_side^2.
     """
-    process, cap_corner = CORNERS[corner]
+    process, _ = CORNERS[corner]
     pair_model, pair = device(PFET, design.pair_width, design.pair_length,
                               design.tail / 2 / PAIR_FINGERS, process, temp_c)
     load_model, load = device(NFET, design.load_width, design.load_length,
                               design.tail / 2 / LOAD_UNITS, process, temp_c)
     gm_side = PAIR_FINGERS * pair.gm
-    weff, leff = effective_size(pair_model, design.pair_width, design.pair_length)
-    gate = PAIR_FINGERS * PAIR_GATE_FRACTION * weff * leff * oxide_capacitance(pair_model)
-    scale = 2 / gm_side ** 2 * (1 + gate / network_capacitance(design, cap_corner)) ** 2
+    scale = 2 / gm_side ** 2
 
     def pair_flicker(frequency):
         return PAIR_FINGERS * flicker_current(pair_model, pair, design.pair_width, design.pair_length,
@@ -307,17 +312,11 @@ def opamp_noise(design, corner, temp_c=TEMP_C):
     # each part falls as f^-EF, so its band power is its 1 Hz density times the band integral
     return {
         "gm_side": gm_side,
-        "flicker_at": lambda frequency: scale * (pair_flicker(frequency) + load_flicker(frequency)),
         "flicker_pair": scale * pair_flicker(1.0) * band_power_integral(pair_model["ef"]),
         "flicker_load": scale * load_flicker(1.0) * band_power_integral(load_model["ef"]),
         "thermal": scale * (PAIR_FINGERS * thermal_current(pair_model, pair, temp_c)
                             + LOAD_UNITS * thermal_current(load_model, load, temp_c)),
     }
-
-
-def network_capacitance(design, cap_corner):
-    """Ci1 + Cs1 + wiring on the virtual ground in p2, the network side of the probe."""
-    return (design.cs1 / A1 + design.cs1) * mim_scale(cap_corner) + CP_PROBE
 
 
 def loop_fu(design, gm_side, cap_corner):
@@ -334,15 +333,10 @@ def mim_scale(cap_corner):
 
 
 def switch_v2(corner, design):
-    """In-band input power of the off top-plate switches as the noise deck refers it.
-
-    Each switch's current i into a virtual ground gives i / (w Ci) at the output, and the
-    probe's noise gain (Ci + Cs + Cp) / Ci brings it to i / (w (Ci + Cs + Cp)) at the input.
-    """
+    """In-band input power of the two off top-plate switches, each current as charge per cycle."""
     _, cap_corner = CORNERS[corner]
-    low, high = BAND
-    return (2 * SWITCH_CURRENT[corner] / (2 * math.pi * network_capacitance(design, cap_corner)) ** 2
-            * (1 / low - 1 / high))
+    cs1 = design.cs1 * mim_scale(cap_corner)
+    return 2 * SWITCH_CURRENT[corner] * (BAND[1] - BAND[0]) / (FS * cs1) ** 2
 
 
 def noise_terms(design=None, corner="tt", temp=TEMP_C):
@@ -354,10 +348,8 @@ def noise_terms(design=None, corner="tt", temp=TEMP_C):
     opamp = opamp_noise(design, corner, temp)
     fu1 = loop_fu(design, opamp["gm_side"], cap_corner)
 
-    # the deck reads its flat part at the density's minimum, near fu/4
-    white_density = opamp["thermal"] + opamp["flicker_at"](fu1 / 4)
-    flicker_v2 = opamp["flicker_pair"] + opamp["flicker_load"] + switch_v2(corner, design)
-    white1_v2 = folded_white_v2(white_density, fu1, OSR)
+    flicker_v2 = opamp["flicker_pair"] + opamp["flicker_load"]
+    white1_v2 = folded_white_v2(opamp["thermal"], fu1, OSR) * WHITE_EXCESS[corner]
 
     # int2's op-amp density is int1's, over its own fu
     cs2 = design.cs1 * CS2_OVER_CS1
@@ -368,14 +360,14 @@ def noise_terms(design=None, corner="tt", temp=TEMP_C):
         "ktc1": math.sqrt(ktc_v2(design.cs1, temp, OSR)) * 1e6,
         "flicker1": math.sqrt(flicker_v2) * 1e6,
         "white1": math.sqrt(white1_v2) * 1e6,
+        "switch1": math.sqrt(switch_v2(corner, design)) * 1e6,
         "int2": math.sqrt(int2_v2) * 1e6,
     }
     terms["input"] = rss(terms.values())
     terms.update(
         flicker_pair=math.sqrt(opamp["flicker_pair"]) * 1e6,
         flicker_load=math.sqrt(opamp["flicker_load"]) * 1e6,
-        switch=math.sqrt(switch_v2(corner, design)) * 1e6,
-        white_density_nv=math.sqrt(white_density) * 1e9,
+        white_density_nv=math.sqrt(opamp["thermal"]) * 1e9,
         fu1=fu1, gm_side=opamp["gm_side"])
     return terms
 
@@ -398,7 +390,7 @@ def load_size(design):
     """Load unit of least gate area within the headroom rule that keeps the worst total within the aim.
 
     The headroom rule fixes the loads' aspect but not their area, so they take what the aim leaves
-    once Cc has its white share and the pair its noise minimum. Eight units hang on cmc (six loads
+    once Cc has its white share. Eight units hang on cmc (six loads
     and the CMFB diode), so the least area also keeps the diode pole of the common-mode loop highest.
     """
     steps = np.arange(1.0, 12.0 + 1e-9, LOAD_STEP)
@@ -411,22 +403,17 @@ def load_size(design):
     raise ValueError("no NMOS load keeps the total within the aim and the headroom")
 
 
-def pair_size(design):
-    """Pair finger of PAIR_LENGTH with the least worst-corner total.
-
-    In weak inversion a wider finger adds little gm, while its gate capacitance divides the
-    input with the network's, so the total has a minimum. Ties go to the narrower finger.
-    """
-    widths = np.arange(5.0, 100.0 + 1e-9, PAIR_STEP)
-    totals = [worst_noise(replace(design, pair_width=float(width))) for width in widths]
-    return float(widths[int(np.argmin(totals))])
-
-
 def miller_size(design):
-    """Smallest MIM unit for the folded white share at fast_hot, with fu over FU_FLOOR at slow_cold."""
+    """Smallest MIM unit for the sampled white share at fast_hot whose second pole the drawn Iq can
+    place, with fu over FU_FLOOR at slow_cold.
+
+    Slew asks for the smallest Cc, so the unit is the least that noise and phase margin allow.
+    """
     for side in np.arange(10.0, 30.0 + 1e-9, MILLER_STEP):
         trial = replace(design, miller_side=float(side))
         if noise_terms(trial, "fast_hot")["white1"] > WHITE1_ALLOWANCE:
+            continue
+        if output_stage(trial)[0] > IQ_DRAWN:
             continue
         if loop_fu_at(trial, "slow_cold", 0.0) < FU_FLOOR:
             raise ValueError(f"a {side} um Miller unit meets the white share but leaves fu under the floor")
@@ -454,18 +441,19 @@ def output_stage(design):
 
 
 def size(start=None):
-    """Cs1 from its kT/C share, then Cc, loads and pair in turn until a round changes nothing.
+    """Cs1 from its kT/C share, then Cc and loads in turn until a round changes nothing.
 
-    Each part's rule reads the other two, so the rounds start from `start` (the drawn sizes
-    unless given) and stop at the first design that repeats.
+    Each part's rule reads the other, so the rounds start from `start` (the drawn sizes unless
+    given) and stop at the first design that repeats. The pair keeps its drawn finger, because
+    read across Cs1 its gate capacitance no longer divides the input, and the worst total then
+    falls with every wider finger.
     """
     cs1 = ceil_to(ktc_v2(1.0, TEMP_C, OSR) / (KTC1_ALLOWANCE * 1e-6) ** 2, CAP_STEP)
-    design = replace(start or Design(), cs1=cs1)
+    design = replace(start or Design(), cs1=cs1, pair_width=PAIR_WIDTH)
     for _ in range(SIZING_ROUNDS):
         previous = design
         design = replace(design, miller_side=miller_size(design))
         design = replace(design, **dict(zip(("load_width", "load_length"), load_size(design))))
-        design = replace(design, pair_width=pair_size(design))
         if design == previous:
             break
     else:
@@ -505,8 +493,8 @@ def main():
         ("op-amp flicker", "flicker1"),
         ("  pair", "flicker_pair"),
         ("  loads", "flicker_load"),
-        ("  off top-plate switch", "switch"),
-        ("op-amp white, folded", "white1"),
+        ("op-amp white, sampled", "white1"),
+        ("off top-plate switches", "switch1"),
         ("int2", "int2"),
         ("total", "input"),
     ]
