@@ -78,9 +78,8 @@ SWITCH_CURRENT = {"tt": 2.74e-32, "slow_cold": 2.35e-33, "fast_hot": 3.06e-31}
 # The noise bench folds the op-amp's thermal noise across Cs1 over all frequencies. Above fu the
 # density rises (the output stage, the battery and the CMFB), so the sampled term exceeds the first
 # stage's density folded over pi/2 fu. The budget scales that by the ratio the bench gives for the
-# drawn op-amp at each corner, and takes the ratio as fixed when Cc moves, which errs high for a
-# smaller Cc because only the first stage's part grows with fu.
-# Noise bench on the drawn amp (3 x 17.5 um), extracted, signoff sim at the three corners.
+# drawn op-amp at each corner (3 x 17.5 um, extracted, signoff sim), and takes the ratio as fixed
+# when Cc moves, which errs high for a smaller Cc because only the first stage's part grows with fu.
 WHITE_EXCESS = {"tt": 1.83, "slow_cold": 1.80, "fast_hot": 1.81}
 
 # OUTPUT STAGE
@@ -501,7 +500,7 @@ def main():
     print(f"  {'term':<26}" + "".join(f"{corner:>11}" for corner in columns))
     for label, key in rows:
         print(f"  {label:<26}" + "".join(f"{terms[corner][key]:11.2f}" for corner in columns))
-    print(f"  {'white density, nV/rtHz':<26}" + "".join(f"{terms[c]['white_density_nv']:11.1f}" for c in columns))
+    print(f"  {'first-stage white, nV/rtHz':<26}" + "".join(f"{terms[c]['white_density_nv']:11.1f}" for c in columns))
     print(f"  {'fu of int1, MHz':<26}" + "".join(f"{terms[c]['fu1'] / 1e6:11.2f}" for c in columns))
     worst = max(terms[corner]["input"] for corner in columns)
     print(f"  worst {worst:.2f} uV against {NOISE_TARGET_UV:.0f} (aim {NOISE_AIM_UV:.0f}, limit {THERMAL_LIMIT_UV:.0f})")
