@@ -107,15 +107,34 @@ The noise estimate at 70 C splits as follows, in uVrms (`signoff sim signoff/mod
 | int2 | 1.3 (1.3) | 1.3 (1.3) | 1.4 (1.4) |
 | total | 17.3 (17.0) | 16.7 (16.5) | 20.1 (20.0) |
 
-Within the flicker term the 6/6 um loads give about 6.7 uV and the pair about 4.9 uV at every corner (`make budget`, the error budget's figures for the drawn op-amp). The rest is the p1 top-plate switch, which is off in p2 between the virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so it reads as a 1/f^2 density at the input: about 10 uV at fast_hot, where it leaks most, 2.7 uV at tt and 0.7 uV at slow_cold (`make budget`, from the per-generator .noise summary that the budget cites). In the circuit each p1 clears that charge, and without it fast_hot would read about 17 uV. The estimate therefore errs high. The .noise density already contains the 100 Ohm reference resistors and the bias cell, because they are in the analysed circuit. The second integrator's density is taken as the first's, since it is the same op-amp cell, and its fu is scaled by its feedback factor.
-
-The budget sizes the pair for the least worst-corner total and the loads as the smallest unit that keeps the worst total within 20 uV, which gives the drawn 4 x 25/1 um pair and 6/6 um loads. Its 8.45 uV white share asks for 3 x 18 um of Cc (1.98 pF), where 3 x 17.5 um (1.87 pF) is drawn, and the drawn amp's estimate of 20.1 uV at fast_hot is just over the 20 uV aim. With 3 x 18 um on a scratch copy of the drawn amp the noise bench still read 20.06 uV at fast_hot, while the slew fell by 0.1 V/us at slow_cold (`signoff sim`, extracted amp). The miss stands in `signoff/pending` with its three attempts, and the budget's test of the Miller unit is a listed expected failure.
-
-The budget reads the kit's BSIM4 noise parameters (NOIA to NOIC, EF, LINTNOI, RNOIA, RNOIB and the oxide and doping they need) from the tt, ss and ff sections of the combined models, together with each corner's length and MIM terms. The process corners change none of the noise parameters, so the corners differ mainly through fu, the MIM corner and the off switch.
-
 The loop decks hold one integrator in one phase after a start-up transient of their own over 30 clock cycles. Their .op agrees with the transient within 0.9 % on Iq and 0.12 mV on the output common mode (all four loop decks at the three corners, CI run of commit f09e091, extracted amp). The common-mode probe sits between the driven outputs and everything they drive, so every common-mode loop passes it once. The inner path through Ci, the virtual grounds and the pair's tail, read with the CMFB held open at its sense inputs, has 23 to 39 dB of positive loop gain, and the whole common-mode loop 73 to 84 dB (same run).
 
 The settling figure moved from 0.0539 to 0.0540 mV when reltol was halved from 1e-4 to 5e-5 (`signoff sim` at tt, schematic, first circuit). The whole-modulator decks run at reltol 1e-4, because at the default reltol the comparator's latch flipped within one time step in one cycle at fast_hot. They count 256 cycles from cycle 32: the CI run's slow_cold modulator deck of commit f09e091, run again outside CI over 416 cycles (extracted amp and bootswitch), gave 0.699219 or 0.703125, the two counts next to 0.7, over 256 cycles from every start between cycle 16 and 160 in steps of 8.
+
+### Noise estimate
+
+The noise row is an estimate from .noise plus sampled kT/C, taken generator by generator. The first integrator's deck (benches/int1_p2.sp) holds the circuit in p2 and runs .noise twice with the per-generator summary: once across Cs1 up to 10 GHz, since the charge that Cs1 carries away when p2 opens is Cs1 times that voltage, and once at the outputs up to 100 MHz. The deck gives each instance path a class, and a generator takes the class of its longest matching path. The post script stops on a generator that no class covers, and on generators that do not add up to .noise's own total within 0.1 %.
+
+| term | generators | how it is formed |
+|---|---|---|
+| kT/C of int1 | none | 4 kT / (Cs1 OSR), both phases and both sides |
+| op-amp white | thermal generators of the amp and the bias cell | density across Cs1, folded at fs over every alias in the sweep, referred 1:1 |
+| op-amp flicker | flicker generators of the amp and the bias cell | as the white term |
+| off top-plate switches | p1 top-plate switches, off in p2 on a virtual ground | current from the density at the outputs times (2 pi f Ci1)^2, then i/fs of charge per cycle through 1/(fs Cs1), in band |
+| reference | the 100 Ohm reference resistors | as the white term |
+| int2 | int1's op-amp terms, the white one scaled by fu2/fu1, and kT/C of Cs2 | divided by int1's gain at 4 kHz |
+
+Two more figures are printed beside the estimate and are not added to it. The network figure is the noise of the p2 switches across Cs1, which the kT/C term already counts. The bench figure holds the fixture's ties and the phase and input resistors, which are not in the circuit.
+
+In .noise a current into a virtual ground integrates on Ci without the reset that each p1 gives, so it reads as a 1/f^2 density if it is referred like a voltage. Read at the outputs and taken as charge per cycle, it counts once for each virtual ground that it drives. A generator across both virtual grounds takes its charge out of one and puts it into the other, and reads twice at the outputs with no special case. tests/test_noise.py plants 1 nS on one virtual ground and across both in a small ngspice deck and checks factors of 1 and 2 within 1 %. The reference is read from its own resistors across Cs1, so it reaches the input through Cs1 alone and not through the op-amp's noise gain.
+
+Across Cs1 the op-amp's density is flat in band and rises above fu, where the output stage, the battery and the CMFB add to the first stage. The sampled white term therefore reads 1.17 to 1.18 times the density's floor folded over pi/2 fu, the figure the bench printed before (9.43 against 7.96 uV at tt, 9.91 against 8.46 uV at fast_hot, noise bench on commit f9c2208 and in the CI run of commit 5d6e70e, extracted amp). The post script carries the density beyond the sweep on as f^-2 and fails where that tail exceeds 5 % of a folded term. With the sweep ending at 1 GHz the network figure left 17.5 % beyond it (tt, extracted amp with 3 x 16 um Miller units on a scratch tree), so the sweep runs to 10 GHz.
+
+The model bench still takes its white density and flicker from noise1.txt, the op-amp's density referred to its own input, which the deck writes as before. `measure.noise.model_noise` forms both from the split above, and is not used by the model yet.
+
+The error budget (`make budget`) follows the same split. It evaluates the kit's BSIM4 flicker and channel noise of the pair and the loads, with no factor for the pair's gate capacitance, takes the off switches' current density as charge per cycle, and scales the first stage's white noise, folded over pi/2 fu, by its ratio to the noise bench's white term for the drawn op-amp (1.83, 1.80 and 1.81 in power at tt, slow_cold and fast_hot, commit f9c2208, extracted amp). That ratio is held when Cc moves, which errs high for a smaller Cc, since only the first stage's part grows with fu. Its flicker term agrees with the bench within 4 %. The budget reads the kit's BSIM4 noise parameters (NOIA to NOIC, EF, LINTNOI, RNOIA, RNOIB and the oxide and doping they need) from the tt, ss and ff sections of the combined models, together with each corner's length and MIM terms. The process corners change none of the noise parameters, so the corners differ mainly through fu and the MIM corner.
+
+The budget's Miller rule takes the smallest unit whose sampled white term at fast_hot stays within 14 uV, what the 20 uV aim leaves beside kT/C, flicker and int2, and whose second pole the drawn 15 uA of Iq can place. That is 3 x 15.5 um (1.47 pF). Without the gate-capacitance factor a wider pair only lowers the total, so the pair keeps its drawn 4 x 25/1 um, and the loads could shrink to 3.5/3.5 um within the aim. The drawn 3 x 17.5 um and 6/6 um stay, and the budget's tests of the Miller unit, the sizes and the pair's noise minimum are listed expected failures. With 3 x 16 um units on a scratch tree the slew bench's steepest chord read under 0.05 V/us at tt and fast_hot, because the output had finished slewing before the virtual grounds' common mode recovered, and 3.81 / 3.91 V/us at slow_cold (see Design failures, op-amp and CMFB).
 
 ### CPU time
 

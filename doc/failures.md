@@ -43,11 +43,13 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Options lost on reset.** The comparator bench's second pass decided at random over a 3 mV band, because `reset` after `alterparam` drops options set in .control and the pass ran at the default reltol. The deck sets reltol with `.options` and sets it again after each reset.
 - **Phases bench input smaller than the offset.** The first phases bench gave the comparator plus and minus 20 mV, and in 4 of 30 mismatch runs the bit stopped changing. It now gets 100 mV, 14 sigma of the offset.
 - **Stretched phase spoiled by the decision source.** The bench's q kept toggling after the clock was stretched, so d1 and d0 swapped in the middle of the measured phase and the outputs moved by 0.5 V. The q source now stops after cycle 149.
-- **Off top-plate switch read as flicker.** In p2 the p1 top-plate switch is off between a virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so the deck reads a 1/f^2 density at the input and counts it in the flicker term: about 10 uV at fast_hot, 2.7 uV at tt and 0.7 uV at slow_cold. In the circuit each p1 clears that charge, and it adds well under 0.1 uV. The budget carries it as a term of its own until the loop deck refers a current at the virtual ground through the integrator's charge gain instead of the probe.
+- **Off top-plate switch read as flicker.** In p2 the p1 top-plate switch is off between a virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so the deck reads a 1/f^2 density at the input and counts it in the flicker term: about 10 uV at fast_hot, 2.7 uV at tt and 0.7 uV at slow_cold. In the circuit each p1 clears that charge, and it adds well under 0.1 uV. The noise bench now reads it at the outputs and refers it as charge per cycle: 0.004 to 0.055 uV.
 - **CM error under 1 mV taken for a lost prefix.** With the 6/6 loads the start-up deck's common-mode error is 0.69 mV at fast_hot, and the sign-off command judged the row as not measured, since the figure is far under its 25 mV limit. The start-up and held-output benches now list these figures in as_printed (0.66 and 0.62 mV in the held-output deck).
 - **Closed bootswitch found off by .op.** Widening the bias cell's 4/2 mirror units to 8/2, so that the vbp sinks would have 0.1 V beyond saturation at slow_cold instead of 0.084 V, changed nothing in the first integrator's network. Yet the loop deck's .op at fast_hot then found the vrefp DAC bootswitch (xsdpp) with 0.22 V of VGS instead of 0.83 V, with the same tie on its boosted node. Its channel noise added about 10 uV in band, and the differential margin read 95 instead of 82 degrees. The fixture ties only the boosted node's offset from the bottom plate, so the switch's gate can settle at a second operating point. The mirror change was taken back at first. With the stiffer ties and the 30-cycle start-up of the loop decks, the 8/2 units no longer move any loop or noise figure (0.1 degree and 0.01 uV at most, three corners, extracted amp), so they are in, and the vbp sinks keep 0.106 V beyond saturation at slow_cold (schematic).
 
 - **Output range set by recovery from the rail.** The high edge of outn and the low edge of outp were read on the staircase just after it left the rail, where the CMFB was still pulling the common mode back by a fraction of a millivolt a cycle. That moved each side's steps by more than 0.35 % of 50 mV, so outn's high edge read 1.107 V, 1.138 V after the staircase was lengthened and 1.118 V after the tail change, while outp's low edge read 0.31 V at tt where outn's read 0.10 V. The bench now runs a third staircase back across the whole range, and every edge is walked outward from the common mode on a staircase that started at the other rail. An edge that the staircase never passes reads as no range.
+- **Noise split at the loop probe.** The noise bench read the op-amp's density referred to the loop probe, took its floor below fu times a single pole as the white term and the rest of the band as flicker. The density rises above fu, where the output stage, the battery and the CMFB add to the first stage, so the white term read low, and every current into a virtual ground was counted as a voltage. The budget also divided the pair's noise by its gate capacitance against the network's, which read the flicker about 1.15 times high. The deck now writes each generator across Cs1 and at the outputs, a class file names the term of each instance path, and the post script folds the sampled terms at fs and takes currents on a virtual ground as charge per cycle. The drawn amp reads 17.21, 16.87 and 17.50 uV at tt, slow_cold and fast_hot, against 17.27, 16.71 and 20.15 before (`signoff sim signoff/modulator.toml noise --corner tt,slow_cold,fast_hot -j 2` on commit f9c2208, extracted amp).
+- **Noise sweep too short for the network.** The sweep across Cs1 first ended at 1 GHz, where the p2 switches' density had not fallen far enough: carried on as f^-2 it left 17.5 % of the network figure beyond the sweep, and the post script refused the run (tt, 3 x 16 um Miller units on a scratch tree). The sweep now ends at 10 GHz.
 
 ## Sign-off configuration
 
@@ -58,6 +60,7 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Budget printed no flicker.** A factor of 1e-12 was applied twice. It showed on the first run.
 - **A negative density passed the noise code.** Squaring hid the sign. The sign is checked before squaring.
 - **Half-period clock error invisible.** A bit read only at mid-cycle holds across the edge, so a falling edge taken for a rising one went unseen. Each bit is now also read at a quarter and three quarters of its cycle and must not change.
+- **Reference noise referred through the op-amp's noise gain.** The noise deck took the 100 Ohm reference resistors as part of the op-amp's density, so .noise referred them with (Ci + Cs + Cp)/Ci = 1.75, where the reference reaches the output with Cs/Ci = 0.5. They are now read from their own generators across Cs1 and reach the input 1:1: 0.127 uV at every corner.
 
 ## Layout
 
