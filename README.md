@@ -134,7 +134,7 @@ The model bench still takes its white density and flicker from noise1.txt, the o
 
 The error budget (`make budget`) follows the same split. It evaluates the kit's BSIM4 flicker and channel noise of the pair and the loads, with no factor for the pair's gate capacitance, takes the off switches' current density as charge per cycle, and scales the first stage's white noise, folded over pi/2 fu, by its ratio to the noise bench's white term for the drawn op-amp (1.83, 1.80 and 1.81 in power at tt, slow_cold and fast_hot, commit f9c2208, extracted amp). That ratio is held when Cc moves, which errs high for a smaller Cc, since only the first stage's part grows with fu. Its flicker term agrees with the bench within 4 %. The budget reads the kit's BSIM4 noise parameters (NOIA to NOIC, EF, LINTNOI, RNOIA, RNOIB and the oxide and doping they need) from the tt, ss and ff sections of the combined models, together with each corner's length and MIM terms. The process corners change none of the noise parameters, so the corners differ mainly through fu and the MIM corner.
 
-The budget's Miller rule takes the smallest unit whose sampled white term at fast_hot stays within 14 uV, what the 20 uV aim leaves beside kT/C, flicker and int2, and whose second pole the drawn 15 uA of Iq can place. That is 3 x 15.5 um (1.47 pF). Without the gate-capacitance factor a wider pair only lowers the total, so the pair keeps its drawn 4 x 25/1 um, and the loads could shrink to 3.5/3.5 um within the aim. The drawn 3 x 17.5 um and 6/6 um stay, and the budget's tests of the Miller unit, the sizes and the pair's noise minimum are listed expected failures. With 3 x 16 um units on a scratch tree the slew bench's steepest chord read under 0.05 V/us at tt and fast_hot, because the output had finished slewing before the virtual grounds' common mode recovered, and 3.81 / 3.91 V/us at slow_cold (see Design failures, op-amp and CMFB).
+The budget's Miller rule takes the smallest unit whose sampled white term at fast_hot stays within 14 uV, what the 20 uV aim leaves beside kT/C, flicker and int2, and whose second pole the drawn 15 uA of Iq can place. That is 3 x 15.5 um (1.47 pF). Without the gate-capacitance factor a wider pair only lowers the total, so the pair keeps its drawn 4 x 25/1 um, and the loads could shrink to 3.5/3.5 um within the aim. The drawn 3 x 17.5 um and 6/6 um stay, and the budget's tests of the Miller unit, the sizes and the pair's noise minimum are listed expected failures. With 3 x 16 and 3 x 16.75 um units on scratch trees the slew bench's steepest chord read under 0.5 V/us at tt and fast_hot, because the output had finished slewing before the virtual grounds' common mode recovered, and at most 3.91 V/us at slow_cold (`signoff sim`, extracted amp, see Design failures, op-amp and CMFB).
 
 ### CPU time
 

@@ -12,6 +12,11 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Shorted nulling resistor is no planted fault.** With Rz shorted the right-half-plane zero sits near 100 MHz and the phase margin only falls from 81 to 65 degrees, which still meets the row. The planted op-amp fault is a Miller unit drawn at 8.5 um instead of 14.5 um (54 and 51 degrees at tt and fast_hot).
 - **Noise budget and circuit apart.** The budget allowed about 7 uV for pair and load flicker and 4.4 uV of folded white noise, while the noise deck read 21.5 and 12.0 uV at fast_hot (27.6 uV in all). The budget bounded the loads with a weak-inversion 1/(WL) flicker term and gave them a classical channel noise at a fraction of the pair's gm. The 8/2 um loads in fact ran in weak inversion with the same gm as the pair, and the kit's holistic channel noise (RNOIA, RNOIB) gives them about three times the classical figure. The budget now evaluates the kit's own BSIM4 flicker and channel-noise equations per corner and agrees with the noise deck within 3 %. From it the loads went to 6/6 um, which cuts their flicker five times and their gm to 0.6 of the pair's, and Cc went to 1.87 pF for the white term. The estimate is now 17.8, 17.2 and 20.6 uV at tt, slow_cold and fast_hot. With the 12-unit tail the budget's flicker term reads 1 to 6 % below the noise deck's, about half of it from the pair's length modulation, which the budget leaves out.
 - **Refresh cap left short at slow_cold under mismatch.** At the start of p2 the bottom plate of the vrefp refresh cap steps from the output to vrefp and lifts its top plate about 0.19 V above vbd. The vbd switch has its source at vbd (0.62 V) and its gate at 1.4 V, so it carries that charge off in weak inversion at only 40 to 75 nA. In mismatch sample 5 at slow_cold this switch came out 47 mV slow, its top plate was still 43 mV above vbd at the end of p2, and the output common mode sat 36.7 mV low while the sense node was only 6.3 mV below vbd. The stealer and its replica are now four 8/1 units each. At the same gm this puts vbd and the sense node 60 mV lower, which gives every vbd and sense switch that much more gate drive, and the refresh settles within 0.5 mV. With sample 5's draw kept (one 32/1 device in place of the four units) the error fell to 12.2 mV. Over the ten seeds at slow_cold it is now 3.4 to 11.2 mV, 8.0 mV without mismatch (`signoff sim signoff/modulator.toml startup --corner slow_cold --samples 10`, extracted amp). The extra devices shift the kit's draws, so these seeds are not the earlier ones.
+- **Miller capacitor held by the slew bench.** Split by generator, the white share no longer sets Cc. The budget allows 3 x 15.5 um (1.47 pF), where the drawn 15 uA of Iq can still place the second pole, and the drawn amp's estimate is at most 17.5 uV against the 20 uV aim. Two smaller units were tried on scratch trees (`signoff sim signoff/modulator.toml noise slew loop loop_int1_p1 settling --corner tt,slow_cold,fast_hot -j 2`, extracted amp, the first of them with noise and slew only):
+  1. 3 x 16 um (1.57 pF): steepest chord 0.034 / 0.038 V/us at tt, 3.81 / 3.91 at slow_cold and 0.044 / 0.027 at fast_hot, where 20 % to 80 % gave 4.65 / 4.40, 4.32 / 4.18 and 5.55 / 5.21 V/us. Noise 17.49, 17.11 and 17.84 uV, differential margin 76.9, 80.8 and 72.8 deg in the noise deck.
+  2. 3 x 16.75 um (1.71 pF): chord 0.31 / 0.46 V/us at tt, 3.67 / 3.77 at slow_cold and 0.16 / 0.029 at fast_hot (20 % to 80 %: 4.24 / 4.03, 3.97 / 3.81, 4.95 / 4.74). Noise 17.34 and 16.98 uV at tt and slow_cold. Margins 79.5 and 84.0 deg (61.6 and 64.2 common mode) with int1 in p2, 73.8 to 77.7 deg (55.5 to 61.7) in p1, settling 0.070 to 0.075 mV. At fast_hot the small-signal .op found the vrefp DAC bootswitch off (boosted gate at 1.38 V against 2.29 V with 17.5 um units), so the loop (89.9 deg) and noise (24.3 uV) figures there are void.
+
+  At tt and fast_hot the output finished slewing before the virtual grounds' common mode came back within 10 mV of its p1 level, so the chord search saw only the settling tail. Slow_cold, the corner that misses, gained only 0.15 to 0.3 V/us. The drawn 3 x 17.5 um stays and the slew rows stay open.
 
 ## Switches, comparator and phases
 
@@ -69,5 +74,5 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Resistor contact enclosure.** The mcon array at each end of a res_high_po was centred in a box that left 0.03 um of met1 at its ends on both adjacent edges (m1.5). The rows are now placed from the middle of the contact with 0.065 um of met1 beyond them, as the kit draws it.
 - **Port with no device.** The cmfb's p2b pin reaches no device, so the amp had no shape to carry its label and the match refused the layout. p2b is now labelled on a met2 pad of its own.
 - **Budget left behind by the tail change.** After the tail went to 12 units the budget still sized the op-amp for 8, so its search picked a 4 x 20/1 pair, 5/5 loads and 1.98 pF, none of them drawn. The pair is now sized for the least worst-corner total (a wider finger adds little gm in weak inversion and divides the input with its gate capacitance) and the loads as the smallest unit within the 20 uV aim, which gives the drawn 4 x 25/1 and 6/6 um. Its white-noise share still asks for 3 x 18 um of Cc where 3 x 17.5 um is drawn, which is listed.
-- **Noise estimate over the budget's aim at fast_hot.** The budget aims at 20 uV in all, and the drawn op-amp reads 20.14 uV at fast_hot (noise bench, CI run of commit 5d6e70e, extracted amp), of which about 10 uV is the off top-plate switch above. Three sizings were tried against that aim: (1) loads 6/6 um and Cc 1.87 pF for the white share, with the 8-unit tail: 20.6 uV; (2) the 12-unit tail with the pair at its noise minimum (4 x 25/1 um): 20.14 uV; (3) the budget's own 3 x 18 um Miller units on a scratch copy of the drawn amp (`signoff sim` of noise at fast_hot and of slew at the three corners, extracted amp): 20.06 uV, with the slew falling from 3.92 / 4.12 to 3.91 / 3.99 V/us at tt and from 3.53 / 3.62 to 3.43 / 3.52 V/us at slow_cold. Meeting the aim on the bench would take more Cc still, which the slew rows cannot give, so 3 x 17.5 um stays drawn and the miss is listed.
+- **Noise estimate over the budget's aim at fast_hot.** The budget aims at 20 uV in all, and the drawn op-amp reads 20.14 uV at fast_hot (noise bench, CI run of commit 5d6e70e, extracted amp), of which about 10 uV is the off top-plate switch above. Three sizings were tried against that aim: (1) loads 6/6 um and Cc 1.87 pF for the white share, with the 8-unit tail: 20.6 uV; (2) the 12-unit tail with the pair at its noise minimum (4 x 25/1 um): 20.14 uV; (3) the budget's own 3 x 18 um Miller units on a scratch copy of the drawn amp (`signoff sim` of noise at fast_hot and of slew at the three corners, extracted amp): 20.06 uV, with the slew falling from 3.92 / 4.12 to 3.91 / 3.99 V/us at tt and from 3.53 / 3.62 to 3.43 / 3.52 V/us at slow_cold. Meeting the aim on the bench would take more Cc still, which the slew rows cannot give, so 3 x 17.5 um stays drawn and the miss is listed. Split by generator, the same drawn amp reads 17.50 uV at fast_hot, within the aim (Benches, noise split at the loop probe).
 - **Block decks voided on the extracted amp.** The first model bench run stopped at the loop deck's transient operating point, because the deck's ties named the amp's inner nets by their schematic paths (xamp.xop.yp), which the extracted amp does not have. signoff renames them in a plain deck, but the model bench writes its own decks. It now writes a drawn cell's inner nets by their extracted names (xamp.xop_yp), as signoff does.
