@@ -207,6 +207,16 @@ def power_between(freq, density_v2, low, high):
     if np.any(low < freq[0]) or np.any(high > freq[-1]) or np.any(high < low):
         raise MeasureError(f"an interval lies outside {freq[0]:g} Hz to {freq[-1]:g} Hz")
 
+    edges = freq[:-1], freq[1:]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        alpha = np.log(density_v2[1:] / density_v2[:-1]) / np.log(edges[1] / edges[0])
+        ratio = edges[1] / edges[0]
+        whole = np.where(np.abs(alpha + 1) < 1e-9, density_v2[:-1] * edges[0] * np.log(ratio),
+                         density_v2[:-1] * edges[0] * (ratio ** (alpha + 1) - 1) / (alpha + 1))
+    positive = (density_v2[:-1] > 0) & (density_v2[1:] > 0)
+    whole = np.where(positive, whole, (density_v2[:-1] + density_v2[1:]) / 2 * (edges[1] - edges[0]))
+    segments = np.concatenate([[0.0], np.cumsum(whole)])
+
     def cumulative(x):
         index = np.clip(np.searchsorted(freq, x, side="right") - 1, 0, freq.size - 2)
         start, stop = freq[index], freq[index + 1]
@@ -222,15 +232,6 @@ def power_between(freq, density_v2, low, high):
         positive = (first > 0) & (last > 0)
         return segments[index] + np.where(positive, power, linear)
 
-    edges = freq[:-1], freq[1:]
-    with np.errstate(divide="ignore", invalid="ignore"):
-        alpha = np.log(density_v2[1:] / density_v2[:-1]) / np.log(edges[1] / edges[0])
-        ratio = edges[1] / edges[0]
-        whole = np.where(np.abs(alpha + 1) < 1e-9, density_v2[:-1] * edges[0] * np.log(ratio),
-                         density_v2[:-1] * edges[0] * (ratio ** (alpha + 1) - 1) / (alpha + 1))
-    positive = (density_v2[:-1] > 0) & (density_v2[1:] > 0)
-    whole = np.where(positive, whole, (density_v2[:-1] + density_v2[1:]) / 2 * (edges[1] - edges[0]))
-    segments = np.concatenate([[0.0], np.cumsum(whole)])
     return cumulative(high) - cumulative(low)
 
 
