@@ -12,6 +12,11 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Shorted nulling resistor is no planted fault.** With Rz shorted the right-half-plane zero sits near 100 MHz and the phase margin only falls from 81 to 65 degrees, which still meets the row. The planted op-amp fault is a Miller unit drawn at 8.5 um instead of 14.5 um (54 and 51 degrees at tt and fast_hot).
 - **Noise budget and circuit apart.** The budget allowed about 7 uV for pair and load flicker and 4.4 uV of folded white noise, while the noise deck read 21.5 and 12.0 uV at fast_hot (27.6 uV in all). The budget bounded the loads with a weak-inversion 1/(WL) flicker term and gave them a classical channel noise at a fraction of the pair's gm. The 8/2 um loads in fact ran in weak inversion with the same gm as the pair, and the kit's holistic channel noise (RNOIA, RNOIB) gives them about three times the classical figure. The budget now evaluates the kit's own BSIM4 flicker and channel-noise equations per corner and agrees with the noise deck within 3 %. From it the loads went to 6/6 um, which cuts their flicker five times and their gm to 0.6 of the pair's, and Cc went to 1.87 pF for the white term. The estimate is now 17.8, 17.2 and 20.6 uV at tt, slow_cold and fast_hot. With the 12-unit tail the budget's flicker term reads 1 to 6 % below the noise deck's, about half of it from the pair's length modulation, which the budget leaves out.
 - **Refresh cap left short at slow_cold under mismatch.** At the start of p2 the bottom plate of the vrefp refresh cap steps from the output to vrefp and lifts its top plate about 0.19 V above vbd. The vbd switch has its source at vbd (0.62 V) and its gate at 1.4 V, so it carries that charge off in weak inversion at only 40 to 75 nA. In mismatch sample 5 at slow_cold this switch came out 47 mV slow, its top plate was still 43 mV above vbd at the end of p2, and the output common mode sat 36.7 mV low while the sense node was only 6.3 mV below vbd. The stealer and its replica are now four 8/1 units each. At the same gm this puts vbd and the sense node 60 mV lower, which gives every vbd and sense switch that much more gate drive, and the refresh settles within 0.5 mV. With sample 5's draw kept (one 32/1 device in place of the four units) the error fell to 12.2 mV. Over the ten seeds at slow_cold it is now 3.4 to 11.2 mV, 8.0 mV without mismatch (`signoff sim signoff/modulator.toml startup --corner slow_cold --samples 10`, extracted amp). The extra devices shift the kit's draws, so these seeds are not the earlier ones.
+- **Miller capacitor held by the slew bench.** Split by generator, the white share no longer sets Cc. The budget allows 3 x 15.5 um (1.47 pF), where the drawn 15 uA of Iq can still place the second pole, and the drawn amp's estimate is at most 17.5 uV against the 20 uV aim. Two smaller units were tried on scratch trees (`signoff sim signoff/modulator.toml noise slew loop loop_int1_p1 settling --corner tt,slow_cold,fast_hot -j 2`, extracted amp, the first of them with noise and slew only):
+  1. 3 x 16 um (1.57 pF): steepest chord 0.034 / 0.038 V/us at tt, 3.81 / 3.91 at slow_cold and 0.044 / 0.027 at fast_hot, where 20 % to 80 % gave 4.65 / 4.40, 4.32 / 4.18 and 5.55 / 5.21 V/us. Noise 17.49, 17.11 and 17.84 uV, differential margin 76.9, 80.8 and 72.8 deg in the noise deck.
+  2. 3 x 16.75 um (1.71 pF): chord 0.31 / 0.46 V/us at tt, 3.67 / 3.77 at slow_cold and 0.16 / 0.029 at fast_hot (20 % to 80 %: 4.24 / 4.03, 3.97 / 3.81, 4.95 / 4.74). Noise 17.34 and 16.98 uV at tt and slow_cold. Margins 79.5 and 84.0 deg (61.6 and 64.2 common mode) with int1 in p2, 73.8 to 77.7 deg (55.5 to 61.7) in p1, settling 0.070 to 0.075 mV. At fast_hot the small-signal .op found the vrefp DAC bootswitch off (boosted gate at 1.38 V against 2.29 V with 17.5 um units), so the loop (89.9 deg) and noise (24.3 uV) figures there are void.
+
+  At tt and fast_hot the output finished slewing before the virtual grounds' common mode came back within 10 mV of its p1 level, so the chord search saw only the settling tail. Slow_cold, the corner that misses, gained only 0.15 to 0.3 V/us. The drawn 3 x 17.5 um stays and the slew rows stay open.
 
 ## Switches, comparator and phases
 
@@ -43,11 +48,13 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Options lost on reset.** The comparator bench's second pass decided at random over a 3 mV band, because `reset` after `alterparam` drops options set in .control and the pass ran at the default reltol. The deck sets reltol with `.options` and sets it again after each reset.
 - **Phases bench input smaller than the offset.** The first phases bench gave the comparator plus and minus 20 mV, and in 4 of 30 mismatch runs the bit stopped changing. It now gets 100 mV, 14 sigma of the offset.
 - **Stretched phase spoiled by the decision source.** The bench's q kept toggling after the clock was stretched, so d1 and d0 swapped in the middle of the measured phase and the outputs moved by 0.5 V. The q source now stops after cycle 149.
-- **Off top-plate switch read as flicker.** In p2 the p1 top-plate switch is off between a virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so the deck reads a 1/f^2 density at the input and counts it in the flicker term: about 10 uV at fast_hot, 2.7 uV at tt and 0.7 uV at slow_cold. In the circuit each p1 clears that charge, and it adds well under 0.1 uV. The budget carries it as a term of its own until the loop deck refers a current at the virtual ground through the integrator's charge gain instead of the probe.
+- **Off top-plate switch read as flicker.** In p2 the p1 top-plate switch is off between a virtual ground and vss. .noise integrates its channel noise current on Ci with no reset, so the deck reads a 1/f^2 density at the input and counts it in the flicker term: about 10 uV at fast_hot, 2.7 uV at tt and 0.7 uV at slow_cold. In the circuit each p1 clears that charge, and it adds well under 0.1 uV. The noise bench now reads it at the outputs and refers it as charge per cycle: 0.004 to 0.055 uV.
 - **CM error under 1 mV taken for a lost prefix.** With the 6/6 loads the start-up deck's common-mode error is 0.69 mV at fast_hot, and the sign-off command judged the row as not measured, since the figure is far under its 25 mV limit. The start-up and held-output benches now list these figures in as_printed (0.66 and 0.62 mV in the held-output deck).
 - **Closed bootswitch found off by .op.** Widening the bias cell's 4/2 mirror units to 8/2, so that the vbp sinks would have 0.1 V beyond saturation at slow_cold instead of 0.084 V, changed nothing in the first integrator's network. Yet the loop deck's .op at fast_hot then found the vrefp DAC bootswitch (xsdpp) with 0.22 V of VGS instead of 0.83 V, with the same tie on its boosted node. Its channel noise added about 10 uV in band, and the differential margin read 95 instead of 82 degrees. The fixture ties only the boosted node's offset from the bottom plate, so the switch's gate can settle at a second operating point. The mirror change was taken back at first. With the stiffer ties and the 30-cycle start-up of the loop decks, the 8/2 units no longer move any loop or noise figure (0.1 degree and 0.01 uV at most, three corners, extracted amp), so they are in, and the vbp sinks keep 0.106 V beyond saturation at slow_cold (schematic).
 
 - **Output range set by recovery from the rail.** The high edge of outn and the low edge of outp were read on the staircase just after it left the rail, where the CMFB was still pulling the common mode back by a fraction of a millivolt a cycle. That moved each side's steps by more than 0.35 % of 50 mV, so outn's high edge read 1.107 V, 1.138 V after the staircase was lengthened and 1.118 V after the tail change, while outp's low edge read 0.31 V at tt where outn's read 0.10 V. The bench now runs a third staircase back across the whole range, and every edge is walked outward from the common mode on a staircase that started at the other rail. An edge that the staircase never passes reads as no range.
+- **Noise split at the loop probe.** The noise bench read the op-amp's density referred to the loop probe, took its floor below fu times a single pole as the white term and the rest of the band as flicker. The density rises above fu, where the output stage, the battery and the CMFB add to the first stage, so the white term read low, and every current into a virtual ground was counted as a voltage. The budget also divided the pair's noise by its gate capacitance against the network's, which read the flicker about 1.15 times high. The deck now writes each generator across Cs1 and at the outputs, a class file names the term of each instance path, and the post script folds the sampled terms at fs and takes currents on a virtual ground as charge per cycle. The drawn amp reads 17.21, 16.87 and 17.50 uV at tt, slow_cold and fast_hot, against 17.27, 16.71 and 20.15 before (`signoff sim signoff/modulator.toml noise --corner tt,slow_cold,fast_hot -j 2` on commit f9c2208, extracted amp).
+- **Noise sweep too short for the network.** The sweep across Cs1 first ended at 1 GHz, where the p2 switches' density had not fallen far enough: carried on as f^-2 it left 17.5 % of the network figure beyond the sweep, and the post script refused the run (tt, 3 x 16 um Miller units on a scratch tree). The sweep now ends at 10 GHz.
 
 ## Sign-off configuration
 
@@ -58,6 +65,7 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Budget printed no flicker.** A factor of 1e-12 was applied twice. It showed on the first run.
 - **A negative density passed the noise code.** Squaring hid the sign. The sign is checked before squaring.
 - **Half-period clock error invisible.** A bit read only at mid-cycle holds across the edge, so a falling edge taken for a rising one went unseen. Each bit is now also read at a quarter and three quarters of its cycle and must not change.
+- **Reference noise referred through the op-amp's noise gain.** The noise deck took the 100 Ohm reference resistors as part of the op-amp's density, so .noise referred them with (Ci + Cs + Cp)/Ci = 1.75, where the reference reaches the output with Cs/Ci = 0.5. They are now read from their own generators across Cs1 and reach the input 1:1: 0.127 uV at every corner.
 
 ## Layout
 
@@ -66,5 +74,5 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Resistor contact enclosure.** The mcon array at each end of a res_high_po was centred in a box that left 0.03 um of met1 at its ends on both adjacent edges (m1.5). The rows are now placed from the middle of the contact with 0.065 um of met1 beyond them, as the kit draws it.
 - **Port with no device.** The cmfb's p2b pin reaches no device, so the amp had no shape to carry its label and the match refused the layout. p2b is now labelled on a met2 pad of its own.
 - **Budget left behind by the tail change.** After the tail went to 12 units the budget still sized the op-amp for 8, so its search picked a 4 x 20/1 pair, 5/5 loads and 1.98 pF, none of them drawn. The pair is now sized for the least worst-corner total (a wider finger adds little gm in weak inversion and divides the input with its gate capacitance) and the loads as the smallest unit within the 20 uV aim, which gives the drawn 4 x 25/1 and 6/6 um. Its white-noise share still asks for 3 x 18 um of Cc where 3 x 17.5 um is drawn, which is listed.
-- **Noise estimate over the budget's aim at fast_hot.** The budget aims at 20 uV in all, and the drawn op-amp reads 20.14 uV at fast_hot (noise bench, CI run of commit 5d6e70e, extracted amp), of which about 10 uV is the off top-plate switch above. Three sizings were tried against that aim: (1) loads 6/6 um and Cc 1.87 pF for the white share, with the 8-unit tail: 20.6 uV; (2) the 12-unit tail with the pair at its noise minimum (4 x 25/1 um): 20.14 uV; (3) the budget's own 3 x 18 um Miller units on a scratch copy of the drawn amp (`signoff sim` of noise at fast_hot and of slew at the three corners, extracted amp): 20.06 uV, with the slew falling from 3.92 / 4.12 to 3.91 / 3.99 V/us at tt and from 3.53 / 3.62 to 3.43 / 3.52 V/us at slow_cold. Meeting the aim on the bench would take more Cc still, which the slew rows cannot give, so 3 x 17.5 um stays drawn and the miss is listed.
+- **Noise estimate over the budget's aim at fast_hot.** The budget aims at 20 uV in all, and the drawn op-amp reads 20.14 uV at fast_hot (noise bench, CI run of commit 5d6e70e, extracted amp), of which about 10 uV is the off top-plate switch above. Three sizings were tried against that aim: (1) loads 6/6 um and Cc 1.87 pF for the white share, with the 8-unit tail: 20.6 uV; (2) the 12-unit tail with the pair at its noise minimum (4 x 25/1 um): 20.14 uV; (3) the budget's own 3 x 18 um Miller units on a scratch copy of the drawn amp (`signoff sim` of noise at fast_hot and of slew at the three corners, extracted amp): 20.06 uV, with the slew falling from 3.92 / 4.12 to 3.91 / 3.99 V/us at tt and from 3.53 / 3.62 to 3.43 / 3.52 V/us at slow_cold. Meeting the aim on the bench would take more Cc still, which the slew rows cannot give, so 3 x 17.5 um stays drawn and the miss is listed. Split by generator, the same drawn amp reads 17.50 uV at fast_hot, within the aim (Benches, noise split at the loop probe).
 - **Block decks voided on the extracted amp.** The first model bench run stopped at the loop deck's transient operating point, because the deck's ties named the amp's inner nets by their schematic paths (xamp.xop.yp), which the extracted amp does not have. signoff renames them in a plain deck, but the model bench writes its own decks. It now writes a drawn cell's inner nets by their extracted names (xamp.xop_yp), as signoff does.
