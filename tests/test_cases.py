@@ -10,6 +10,10 @@ def test_noise_case_matches_its_generator(tmp_path):
     copy = tmp_path / "make_noise_known.py"
     copy.write_text(script.read_text())
     subprocess.run([sys.executable, str(copy)], check=True)
-    for name in ("noise1.txt", "noise2.txt", "params.txt"):
-        made = (tmp_path / "noise_known" / name).read_text()
-        assert made == (ROOT / "tests" / "cases" / "noise_known" / name).read_text()
+
+    made = tmp_path / "noise_known"
+    committed = ROOT / "tests" / "cases" / "noise_known"
+    names = sorted(path.name for path in committed.iterdir())
+    assert names == sorted(path.name for path in made.iterdir())
+    for name in names:
+        assert (made / name).read_bytes() == (committed / name).read_bytes(), name
