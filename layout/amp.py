@@ -50,6 +50,8 @@ RING_GAP = 400
 STRIP_GAP = 1000
 ITEM_GAP = 2000
 CHANNEL_GAP = 600
+CHOPPER_ROOM = 10000     # kept free beside the pair and the loads for the chopper switches
+SPLIT_GAP = 100          # least distance of a half trunk from the centre line
 
 
 def nm(value):
@@ -87,7 +89,22 @@ class Item:
         self.ups += [(n, x + dx, y + dy) for n, x, y in other.ups]
         self.downs += [(n, x + dx, y + dy, layer) for n, x, y, layer in other.downs]
         self.texts += [(layer, t, x + dx, y + dy) for layer, t, x, y in other.texts]
-        self.instances += [(c, x + dx, y + dy) for c, x, y in other.instances]
+        shift = db.Trans(db.Vector(dx, dy))
+        self.instances += [(c, shift * t) for c, t in other.instances]
+
+
+def mirrored(item, swap):
+    """Mirror image about x = 0, with each net renamed to its mirror net."""
+    out = Item()
+    out.boxes = [(layer, -x2, y1, -x1, y2) for layer, x1, y1, x2, y2 in item.boxes]
+    out.ups = [(swap.get(n, n), -x, y) for n, x, y in item.ups]
+    out.downs = [(swap.get(n, n), -x, y, layer) for n, x, y, layer in item.downs]
+    flip = db.Trans(db.Trans.M90, db.Vector(0, 0))
+    out.instances = [(c, flip * t) for c, t in item.instances]
+    if item.boxes or item.extent:
+        x1, y1, x2, y2 = item.bbox()
+        out.extent = (-x2, y1, -x1, y2)
+    return out
 
 
 def cuts(item, layer, x1, y1, x2, y2, size, space):
@@ -162,7 +179,7 @@ def strip(kind, w, l, sd_nets, gate_nets):
         left, right = centres[members[0]], centres[members[-1]]
         item.box("poly", left - half, -500, right + half, -170)
         item.box("li", left - 165, -440, right + 165, -230)
-        xc = centres[members[len(members) // 2]]
+        xc = snap((left + right) / 2) if len(members) % 2 == 0 else centres[members[len(members) // 2]]
         gate_stack(item, xc, -335)
         item.downs.append((net, xc, -335, "m3"))
     item.extent = (-125, -520, width + 125, w + 130)
@@ -222,8 +239,8 @@ def mim(side, top_net, bottom_net):
 
 # WELLS AND RINGS
 
-def ring(item, inner, implant, net, extra_top):
-    """Tap ring around a box, contacted all round, tied by one met1 column at its top-left corner."""
+def ring(item, inner, implant, net, extra_top, ties=1):
+    """Tap ring around a box, contacted all round, tied by met1 columns at its top corners."""
     x1, y1, x2, y2 = inner
     outer = (x1 - RING_W, y1 - RING_W, x2 + RING_W, y2 + RING_W)
     for layer in ("tap", "li"):
@@ -247,15 +264,16 @@ def ring(item, inner, implant, net, extra_top):
         for k in range(n):
             y = y1 + 200 + k * 500
             item.box("licon", xa + mid - 85, y, xa + mid + 85, y + 170)
-    xc, yc = outer[0] + mid, outer[3] - mid
-    item.box("mcon", xc - 85, yc - 85, xc + 85, yc + 85)
+    yc = outer[3] - mid
     top = outer[3] + extra_top
-    item.box("m1", xc - 160, yc - 160, xc + 160, top)
-    item.ups.append((net, xc, top))
+    for xc in (outer[0] + mid, outer[2] - mid)[:ties]:
+        item.box("mcon", xc - 85, yc - 85, xc + 85, yc + 85)
+        item.box("m1", xc - 160, yc - 160, xc + 160, top)
+        item.ups.append((net, xc, top))
     return outer
 
 
-def group(kind, body, parts, ring_gap=RING_GAP, well="vdd"):
+def group(kind, body, parts, ring_gap=RING_GAP, well="vdd", ties=1):
     """Devices side by side inside a guard ring tied to body.
 
     kind is "n" (substrate), "p" (n-well), "res" (poly over the substrate) or
@@ -265,11 +283,11 @@ def group(kind, body, parts, ring_gap=RING_GAP, well="vdd"):
     core = item.bbox()
     inner = (core[0] - ring_gap, core[1] - ring_gap, core[2] + ring_gap, core[3] + ring_gap)
     if kind in ("n", "res"):
-        outer = ring(item, inner, "psdm", body, 300)
+        outer = ring(item, inner, "psdm", body, 300, ties)
         top = outer[3] + 300
         extent = outer
     elif kind == "p":
-        outer = ring(item, inner, "nsdm", body, 600)
+        outer = ring(item, inner, "nsdm", body, 600, ties)
         well = (outer[0] - 300, outer[1] - 300, outer[2] + 300, outer[3] + 300)
         item.box("nwell", *well)
         top = well[3] + 300
@@ -303,7 +321,7 @@ def macro(cell, pins, nets, halo):
     """A placed subcell whose met1 pins leave its top edge."""
     item = Item()
     box = cell.bbox()
-    item.instances.append((cell, 0, 0))
+    item.instances.append((cell, db.Trans()))
     for pin, (x, y) in pins.items():
         item.ups.append((nets[pin], x, y))
     item.extent = (box.left - halo, box.bottom - halo, box.right + halo, box.top)
@@ -328,21 +346,67 @@ def row(items, gap=ITEM_GAP):
 
 # BLOCK ASSEMBLY
 
-def assemble(cell, rows, labels, pins_up=(), spare=()):
-    """Stack rows over channels of met2 trunks and join each net's trunks by a met1 riser.
+def channel_tracks(nets, points, swap, shielded):
+    """Tracks of one channel for a mirrored block, bottom to top.
+
+    A p net and its n net share one track, each on its own side of the centre
+    line, when neither crosses it. Otherwise they take two neighbouring tracks
+    with a vss shield on either side, as do the pairs in shielded, so that the
+    p and n trunks see the same neighbours.
+    """
+    plain, blocks, done = [], [], set()
+    for net in nets:
+        if net in done:
+            continue
+        mate = swap.get(net, net)
+        done.update((net, mate))
+        if mate == net:
+            if net != "vss":
+                plain.append([net])
+            continue
+        p, n = (net, mate) if net in PAIRS else (mate, net)
+        left = points.get(p, []) + [-x for x in points.get(n, [])]
+        split = max(left) + 200 <= -SPLIT_GAP
+        present = [m for m in (p, n) if m in points]
+        tracks = [present] if split else [[m] for m in present]
+        if split and p not in shielded:
+            plain += tracks
+        else:
+            blocks.append(tracks)
+    if not blocks:
+        return plain + [["vss"]] if "vss" in nets else plain
+    out = plain + [["vss"]]
+    for tracks in blocks:
+        out += tracks + [["vss"]]
+    return out
+
+
+def assemble(cell, rows, labels, pins_up=(), spare=(), swap=None, shielded=()):
+    """Stack rows over channels of met2 trunks and join each net's trunks by met1 risers.
 
     Source and drain columns rise on met1 to the channel above their row, gate
     and plate drops fall on met3 or met4 to the channel below. A via is placed
-    only where a drop meets its own net's trunk.
+    only where a drop meets its own net's trunk. With swap given, the rows are
+    mirrored halves about x = 0 and the trunks and risers are drawn mirrored
+    too. Without it, trunks are in name order and risers at the left.
     """
     item = Item()
-    chan_nets = [set() for _ in range(len(rows) + 1)]
+    chan_nets = [[] for _ in range(len(rows) + 1)]
+    points = [{} for _ in range(len(rows) + 1)]
+    up_list, down_list = [], []
     for i, r in enumerate(rows):
-        for net, _, _ in r.ups:
-            chan_nets[i + 1].add(net)
-        for net, _, _, _ in r.downs:
-            chan_nets[i].add(net)
-    chan_nets = [sorted(c) for c in chan_nets]
+        for net, x, y in r.ups:
+            up_list.append((net, x, y, i, i + 1))
+        for net, x, y, layer in r.downs:
+            down_list.append((net, x, y, layer, i, i))
+    for net, x, *_, c in up_list + down_list:
+        if net not in chan_nets[c]:
+            chan_nets[c].append(net)
+        points[c].setdefault(net, []).append(x)
+    if swap is None:
+        tracks = [[[n] for n in sorted(nets)] for nets in chan_nets]
+    else:
+        tracks = [channel_tracks(nets, points[c], swap, shielded) for c, nets in enumerate(chan_nets)]
 
     # PLACEMENT
     y = 0
@@ -350,66 +414,83 @@ def assemble(cell, rows, labels, pins_up=(), spare=()):
     row_y = []
     for i, r in enumerate(rows):
         chan_y.append(y)
-        y += len(chan_nets[i]) * TRUNK_P + 2 * CHANNEL_GAP
+        y += len(tracks[i]) * TRUNK_P + 2 * CHANNEL_GAP
         bx1, by1, bx2, by2 = r.bbox()
         row_y.append(y - by1)
         y += by2 - by1
     chan_y.append(y)
-    y += len(chan_nets[-1]) * TRUNK_P + 2 * CHANNEL_GAP
+    y += len(tracks[-1]) * TRUNK_P + 2 * CHANNEL_GAP
     height = y
 
+    track_ys = {}
+    for c, channel in enumerate(tracks):
+        for k, track in enumerate(channel):
+            for net in track:
+                track_ys.setdefault(net, []).append((c, chan_y[c] + CHANNEL_GAP + k * TRUNK_P + TRUNK_P // 2))
+
     def trunk_y(c, net):
-        return chan_y[c] + CHANNEL_GAP + chan_nets[c].index(net) * TRUNK_P + TRUNK_P // 2
+        return min(ty for cc, ty in track_ys[net] if cc == c)
 
     for i, r in enumerate(rows):
         item.add(r, 0, row_y[i])
 
     # RISERS FOR NETS IN SEVERAL CHANNELS AND FOR PINS
-    count = {}
-    for c, nets in enumerate(chan_nets):
-        for net in nets:
-            count.setdefault(net, []).append(c)
-    riser_nets = [n for n in sorted(count) if len(count[n]) > 1 or n in pins_up]
-    riser_nets.sort(key=lambda n: (n not in pins_up, n))
-    x_left = min([0] + [b[1] for b in item.boxes]) - 1000
-    riser_x = {n: x_left - k * RISER_P for k, n in enumerate(riser_nets)}
+    riser_nets = [n for n in track_ys if len(track_ys[n]) > 1 or n in pins_up]
+    riser_x = {}
+    if swap is None:
+        riser_nets.sort(key=lambda n: (n not in pins_up, n))
+        x_left = min([0] + [b[1] for b in item.boxes]) - 1000
+        for k, net in enumerate(riser_nets):
+            riser_x[net] = [x_left - k * RISER_P]
+    else:
+        edges = [b[1] for b in item.boxes] + [b[3] for b in item.boxes]
+        for sub, trans in item.instances:
+            box = sub.bbox().transformed(trans)
+            edges += [box.left, box.right]
+        x_left = -max(abs(x) for x in edges) - 1000
+        lefts = []
+        for net in riser_nets:
+            mate = swap.get(net, net)
+            first = net if mate == net or net in PAIRS else mate
+            if first not in lefts:
+                lefts.append(first)
+        for k, net in enumerate(lefts):
+            x = x_left - k * RISER_P
+            mate = swap.get(net, net)
+            if mate == net:
+                riser_x[net] = [x, -x]
+            else:
+                riser_x[net], riser_x[mate] = [x], [-x]
 
     # TRUNKS
-    points = {}
     label_xy = {}
-    up_list, down_list = [], []
-    for i, r in enumerate(rows):
-        for net, x, yy in r.ups:
-            up_list.append((net, x, yy + row_y[i], i + 1))
-        for net, x, yy, layer in r.downs:
-            down_list.append((net, x, yy + row_y[i], layer, i))
-    for net, x, _, c in up_list:
-        points.setdefault((c, net), []).append(x)
-    for net, x, _, _, c in down_list:
-        points.setdefault((c, net), []).append(x)
-    for c, nets in enumerate(chan_nets):
-        for net in nets:
-            xs = points.get((c, net), [])
-            if net in riser_x:
-                xs = xs + [riser_x[net]]
-            ty = trunk_y(c, net)
-            item.box("m2", min(xs) - 200, ty - TRUNK_W // 2, max(xs) + 200, ty + TRUNK_W // 2)
-            if net in labels and net not in label_xy:
-                item.texts.append(("m2", labels[net], min(xs), ty))
-                label_xy[net] = (min(xs), ty)
+    for c, channel in enumerate(tracks):
+        for k, track in enumerate(channel):
+            ty = chan_y[c] + CHANNEL_GAP + k * TRUNK_P + TRUNK_P // 2
+            for net in track:
+                xs = points[c].get(net, []) + riser_x.get(net, [])
+                if swap is not None and swap.get(net, net) == net:
+                    reach = max(abs(x) for x in xs)
+                    xs = [-reach, reach]
+                item.box("m2", min(xs) - 200, ty - TRUNK_W // 2, max(xs) + 200, ty + TRUNK_W // 2)
+                if net in labels and net not in label_xy:
+                    item.texts.append(("m2", labels[net], min(xs), ty))
+                    label_xy[net] = (min(xs), ty)
 
     # PINS WITH NO DEVICE, ON A PAD BELOW THE FIRST CHANNEL
     for k, net in enumerate(spare):
-        x = k * 2000
+        x = k * 2000 - 500
         item.box("m2", x, -1500, x + 1000, -500)
         item.texts.append(("m2", labels[net], x + 500, -1000))
 
     # DROPS
-    for net, x, yy, c in up_list:
+    for net, x, yy, i, c in up_list:
+        yy += row_y[i]
         ty = trunk_y(c, net)
         item.box("m1", x - DROP1_W // 2, yy - 10, x + DROP1_W // 2, ty + 160)
         item.box("via1", x - 75, ty - 75, x + 75, ty + 75)
-    for net, x, yy, layer, c in down_list:
+    for net, x, yy, layer, i, c in down_list:
+        yy += row_y[i]
         ty = trunk_y(c, net)
         if layer == "m3":
             item.box("m3", x - DROP3_W // 2, ty, x + DROP3_W // 2, yy + 10)
@@ -422,21 +503,22 @@ def assemble(cell, rows, labels, pins_up=(), spare=()):
 
     # RISERS
     pin_xy = {}
-    for net, x in riser_x.items():
-        ys = [trunk_y(c, net) for c in count[net]]
+    for net, xs in riser_x.items():
+        ys = [ty for _, ty in track_ys[net]]
         top = height if net in pins_up else max(ys) + 160
-        item.box("m1", x - 160, min(ys) - 160, x + 160, top)
-        for ty in ys:
-            item.box("via1", x - 75, ty - 75, x + 75, ty + 75)
+        for x in xs:
+            item.box("m1", x - 160, min(ys) - 160, x + 160, top)
+            for ty in ys:
+                item.box("via1", x - 75, ty - 75, x + 75, ty + 75)
         if net in pins_up:
-            pin_xy[net] = (x, top)
+            pin_xy[net] = (xs[0], top)
 
     for layer, x1, y1, x2, y2 in item.boxes:
         cell.shapes(layout.layer(*L[layer])).insert(db.Box(x1, y1, x2, y2))
     for layer, text, x, y in item.texts:
         cell.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, db.Trans(db.Point(x, y))))
-    for sub, x, y in item.instances:
-        cell.insert(db.CellInstArray(sub.cell_index(), db.Trans(db.Point(x, y))))
+    for sub, trans in item.instances:
+        cell.insert(db.CellInstArray(sub.cell_index(), trans))
     return pin_xy, label_xy
 
 
@@ -470,6 +552,12 @@ def bootswitch():
 
 # AMP
 
+PAIRS = {"xp": "xn", "yp": "yn", "mp": "mn", "outp": "outn", "inp": "inn", "vddp": "vddn",
+         "cap_ap": "cap_an", "cap_bp": "cap_bn", "senp": "senn", "refp_top": "refn_top",
+         "refp_bottom": "refn_bottom", "vrefp": "vrefn"}
+SWAP = {**PAIRS, **{n: p for p, n in PAIRS.items()}}
+
+
 def interleave(units, a, b):
     """Order of 2 x units fingers that share every other source: A BB AA .. B."""
     fingers = [a]
@@ -488,85 +576,132 @@ def shared_source(fingers, drains, source):
     return sd
 
 
+def spacer(width):
+    item = Item()
+    item.extent = (0, 0, width, 0)
+    return item
+
+
+def mirrored_row(left, centre=None, stand_ins=None, gap=ITEM_GAP):
+    """A centre item on x = 0 with the left items, outermost first, and their mirror images.
+
+    stand_ins maps the index of a left item to an unpaired item drawn in its
+    mirrored slot instead of the mirror image.
+    """
+    stand_ins = stand_ins or {}
+    out, half = Item(), Item()
+    edge = -gap // 2
+    height = 0
+    if centre:
+        cx1, cy1, cx2, cy2 = centre.bbox()
+        dx = snap(-(cx1 + cx2) / 2)
+        out.add(centre, dx, -cy1)
+        edge = cx1 + dx
+        height = cy2 - cy1
+    slots = {}
+    for k in reversed(range(len(left))):
+        bx1, by1, bx2, by2 = left[k].bbox()
+        x = edge - gap - bx2
+        target = out if k in stand_ins else half
+        target.add(left[k], x, -by1)
+        slots[k] = (x + bx1, x + bx2)
+        edge = x + bx1
+        height = max(height, by2 - by1)
+    out.add(half, 0, 0)
+    out.add(mirrored(half, SWAP), 0, 0)
+    for k, item in stand_ins.items():
+        bx1, by1, bx2, by2 = item.bbox()
+        out.add(item, snap(-(slots[k][0] + slots[k][1]) / 2 - (bx1 + bx2) / 2), -by1)
+    out.extent = (edge, 0, -edge, height)
+    return out
+
+
 def amp(switch, switch_pins, switch_labels):
     cell = layout.create_cell("amp")
     n, p = "n", "p"
+    sw = SWITCH_W, SWITCH_L
 
     def boot(a, b, on):
         return macro(switch, switch_pins, {"a": a, "b": b, "on": on, "vdd": "vdd", "vss": "vss"}, 3500)
 
-    # SWITCHES
-    sw = SWITCH_W, SWITCH_L
-    switches = group(n, "vss", [
+    # CMFB OUTPUT SWITCHES
+    # The vrefn switch is drawn in the slot that mirrors the vrefp bootswitch.
+    vrefn_switch = group(n, "vss", [strip("nlvt", *sw, ["vrefn", "refn_bottom"], ["p2"])])    # xsrn
+    sense_dummy = group(n, "vss", [strip(n, *sw, ["sense", "sense"], ["p1b"])], ties=2)        # xds
+    boot_row = mirrored_row([boot("vrefp", "refp_bottom", "p2"), boot("senp", "refp_bottom", "p1")],
+                            sense_dummy, {0: vrefn_switch})
+
+    # REFRESH AND SENSE CAPS, SWITCHES
+    battery_switches = group(n, "vss", [
         strip(n, *sw, ["vrep", "cap_ap", "xp"], ["p2", "p1"]),                 # xsap1, xsap2
         strip(n, *sw, ["vren", "cap_bp", "yp"], ["p2", "p1"]),                 # xsbp1, xsbp2
         strip(n, DUMMY_W, SWITCH_L, ["yp", "yp"], ["p2"]),                     # xdyp
-        strip(n, DUMMY_W, SWITCH_L, ["yn", "yn"], ["p2"]),                     # xdyn
-        strip(n, *sw, ["vren", "cap_bn", "yn"], ["p2", "p1"]),                 # xsbn1, xsbn2
-        strip(n, *sw, ["vrep", "cap_an", "xn"], ["p2", "p1"]),                 # xsan1, xsan2
-        strip(n, *sw, ["vbd", "refp_top", "sense", "refn_top", "vbd"], ["p2", "p1", "p1", "p2"]),  # xsbp, xssp, xssn, xsbn
-        strip(n, *sw, ["sense", "sense"], ["p1b"]),                            # xds
-        strip("nlvt", *sw, ["refn_bottom", "vrefn"], ["p2"]),                  # xsrn
     ])
+    cmfb_switches = group(n, "vss", [
+        strip(n, *sw, ["vbd", "refp_top", "sense", "refn_top", "vbd"], ["p2", "p1", "p1", "p2"]),  # xsbp, xssp, xssn, xsbn
+    ], ties=2)
+    sense = [mim(CS_SIDE, "sense", "senp") for _ in range(SENSE_UNITS)]
+    switch_row = mirrored_row([mim(CS_SIDE, "refp_top", "refp_bottom")] + sense + [battery_switches], cmfb_switches)
 
-    # NMOS: LOADS, CMFB DIODE AND STEERING, OUTPUT STAGE, NULLING RESISTORS
+    # BATTERY CAPS, LOADS, CMFB DIODE AND STEERING
     loads = interleave(LOAD_UNITS, "p", "n")
-    outputs = interleave(OUT_UNITS, "p", "n")
+    steering = ["icm", "vss"] * (STEER_UNITS // 4) + ["icm"]
     nmos = group(n, "vss", [
+        strip(n, STEER_W, STEER_L, steering, ["sense"] * (STEER_UNITS // 2)),  # xms1, xms2
+        strip(n, LOAD_W, LOAD_L, ["icm", "vss"], ["icm"]),                     # xmd1
         strip(n, LOAD_W, LOAD_L, shared_source(loads, {"p": "xp", "n": "xn"}, "vss"), ["icm"] * len(loads)),
-        strip(n, LOAD_W, LOAD_L, ["icm", "vss", "icm"], ["icm", "icm"]),       # xmd1, xmd2
-        strip(n, STEER_W, STEER_L, ["icm", "vss"] * (STEER_UNITS // 2) + ["icm"], ["sense"] * STEER_UNITS),  # xms1 to xms4
+        strip(n, LOAD_W, LOAD_L, ["vss", "icm"], ["icm"]),                     # xmd2
+        strip(n, STEER_W, STEER_L, steering, ["sense"] * (STEER_UNITS // 2)),  # xms3, xms4
+    ], ties=2)
+    battery = [mim(CB_SIDE, "cap_bp", "cap_ap"), mim(CB_SIDE, "yp", "xp")]
+    load_row = mirrored_row(battery + [spacer(CHOPPER_ROOM)], nmos)
+
+    # OUTPUT NMOS AND NULLING RESISTORS
+    outputs = interleave(OUT_UNITS, "p", "n")
+    output_nmos = group(n, "vss", [
         strip(n, OUTN_W, OUTN_L, shared_source(outputs, {"p": "outp", "n": "outn"}, "vss"),
               [{"p": "yp", "n": "yn"}[f] for f in outputs]),
-    ])
-    resistors = group("res", "vss", [resistor("mp", "xp"), resistor("mn", "xn")], ring_gap=1000)
+    ], ties=2)
+    resistor_p = group("res", "vss", [resistor("mp", "xp")], ring_gap=1000)
+    output_row = mirrored_row([resistor_p], output_nmos)
 
-    # PMOS: PAIR IN ITS OWN WELL, TAIL AND OUTPUT UNITS IN THE VDD WELL
-    def pair_row(a, b):
+    # INPUT PAIR IN ITS OWN WELL, TWO ROWS, THE FIRST BETWEEN THE MILLER UNITS
+    miller = [mim(CC_SIDE, *{"p": ("mp", "outp"), "n": ("mn", "outn")}[f])
+              for f in interleave(MILLER_UNITS, "p", "n")]
+
+    def pair_row(a, b, sides):
         fingers = interleave(PAIR_FINGERS // 2, a, b)
         drains = shared_source(fingers, {"p": "xp", "n": "xn"}, "tail")
         gates = [{"p": "inp", "n": "inn"}[f] for f in fingers]
         main = strip(p, PAIR_W, PAIR_L, drains, gates)
         dummies = [strip(p, PAIR_W, PAIR_L, ["tail", "tail"], ["tail"]) for _ in range(2)]
-        return group(p, "tail", [dummies[0], main, dummies[1]])
+        return mirrored_row(sides + [spacer(CHOPPER_ROOM)], group(p, "tail", [dummies[0], main, dummies[1]], ties=2))
 
-    tail = group(p, "vdd", [strip(p, TAIL_W, TAIL_L, ["tail", "vdd"] * (TAIL_UNITS // 2) + ["tail"],
-                                  ["vbp"] * TAIL_UNITS)])
+    # TAIL BETWEEN THE OUTPUT PMOS UNITS
     units = []
-    for _ in range(OUT_UNITS):
-        units.append(strip(p, OUTP_W, OUTP_L, ["vddp", "outp"], ["xp"]))
-        units.append(strip(p, OUTP_W, OUTP_L, ["outn", "vddn"], ["xn"]))
-    pmos = group(p, "vdd", units)
+    for k in range(OUT_UNITS):
+        side = "p" if k % 2 == 0 else "n"
+        units.append(strip(p, OUTP_W, OUTP_L, ["vdd" + side, "out" + side], ["x" + side]))
+    tail = strip(p, TAIL_W, TAIL_L, ["tail", "vdd"] * (TAIL_UNITS // 2) + ["tail"], ["vbp"] * TAIL_UNITS)
+    pmos = group(p, "vdd", units + [tail] + [mirrored(u, SWAP) for u in reversed(units)], ties=2)
+    pmos_row = mirrored_row([], pmos)
 
-    # CAPACITORS
-    miller = [mim(CC_SIDE, *{"p": ("mp", "outp"), "n": ("mn", "outn")}[f])
-              for f in interleave(MILLER_UNITS, "p", "n")]
-    battery = [mim(CB_SIDE, "cap_bp", "cap_ap"), mim(CB_SIDE, "yp", "xp"),
-               mim(CB_SIDE, "yn", "xn"), mim(CB_SIDE, "cap_bn", "cap_an")]
-    sense = [mim(CS_SIDE, "sense", {"p": "senp", "n": "senn"}[f]) for f in interleave(SENSE_UNITS, "p", "n")]
-    sense = [mim(CS_SIDE, "refp_top", "refp_bottom")] + sense + [mim(CS_SIDE, "refn_top", "refn_bottom")]
-
-    rows = [
-        row([boot("vrefp", "refp_bottom", "p2"), boot("senp", "refp_bottom", "p1"),
-             boot("senn", "refn_bottom", "p1")]),
-        row([nmos, resistors, switches] + sense),
-        row([pair_row("p", "n"), tail] + battery),
-        row([pair_row("n", "p"), pmos] + miller),
-    ]
+    rows = [boot_row, switch_row, load_row, output_row, pair_row("p", "n", miller[:MILLER_UNITS]),
+            pair_row("n", "p", []), pmos_row]
     ports = ("inp inn outp outn senp senn vddp vddn vbp vrep vren vbd icm vrefp vrefn "
              "p1 p1b p2 p2b vdd vss").split()
     labels = {net: net for net in ports}
-    labels.update({"xp": "xop/xp", "xn": "xop/xn", "yp": "xop/yp", "yn": "xop/yn", "sense": "xcm/sense"})
-    assemble(cell, rows, labels, spare=["p2b"])       # p2b reaches no device of the cmfb
+    labels.update({net: "xop/" + net for net in ("xp", "xn", "yp", "yn", "cap_ap", "cap_bp", "cap_an", "cap_bn")})
+    labels["sense"] = "xcm/sense"
+    assemble(cell, rows, labels, spare=["p2b"], swap=SWAP,      # p2b reaches no device of the cmfb
+             shielded=("xp", "yp", "mp", "outp"))
 
     # BOOSTED NODES, LEFT TO RIGHT AS PLACED
     placed = sorted(cell.each_inst(), key=lambda inst: inst.trans.disp.x)
     for name, inst in zip(("xbrp", "xbop", "xbon"), placed):
-        origin = inst.trans.disp
         for net in ("top", "bottom"):
-            x, y = switch_labels[net]
-            cell.shapes(layout.layer(*TEXT["m2"])).insert(
-                db.Text(f"xcm/{name}/{net}", db.Trans(db.Point(x + origin.x, y + origin.y))))
+            point = inst.trans * db.Point(*switch_labels[net])
+            cell.shapes(layout.layer(*TEXT["m2"])).insert(db.Text(f"xcm/{name}/{net}", db.Trans(point)))
     return cell
 
 
