@@ -220,8 +220,11 @@ Benches probe the amp's inner nets by their schematic names, and the top cell ca
 | xop/xp, xop/xn | xop_xp, xop_xn |
 | xop/yp, xop/yn | xop_yp, xop_yn |
 | xcm/sense | xcm_sense |
-| xcm/xbrp/top, xcm/xbrp/bottom (and xbop, xbon) | xcm_xbrp_top, xcm_xbrp_bottom |
-| xop/cap_ap, xop/cap_bp (and the n side) | xop_cap_ap, xop_cap_bp |
+| xop/cap_ap, xop/cap_bp | xop_cap_ap, xop_cap_bp |
+| xop/cap_an, xop/cap_bn | xop_cap_an, xop_cap_bn |
+| xcm/xbrp/top, xcm/xbrp/bottom | xcm_xbrp_top, xcm_xbrp_bottom |
+| xcm/xbop/top, xcm/xbop/bottom | xcm_xbop_top, xcm_xbop_bottom |
+| xcm/xbon/top, xcm/xbon/bottom | xcm_xbon_top, xcm_xbon_bottom |
 
 The port p2b reaches no device of the cmfb, so it is labelled on a met2 pad of its own. `klayout -zz -r layout/plot.py` draws doc/amp_layout.png from the GDS.
 
