@@ -5,7 +5,9 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: test modulator signoff budget layout plot amp-signoff crossings model model-corners sweep-amplitude sweep-offset
 
-test:
+# The mirror test reads the extracted amp, so the layout is drawn and extracted first
+test: layout
+	signoff extract signoff/amp.toml amp
 	$(PYTHON) -m pytest -q tests
 
 # Whole modulator at the typical corner, 0.2 V DC input: density and power
