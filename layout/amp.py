@@ -351,8 +351,8 @@ def channel_tracks(nets, points, swap, shielded):
 
     A p net and its n net share one track, each on its own side of the centre
     line, when neither crosses it. Otherwise they take two neighbouring tracks
-    with a vss shield on either side, as do the pairs in shielded, so that the
-    p and n trunks see the same neighbours.
+    with a vss shield on either side, as do the nets and pairs in shielded, so
+    that the p and n trunks see the same neighbours.
     """
     plain, blocks, done = [], [], set()
     for net in nets:
@@ -361,7 +361,9 @@ def channel_tracks(nets, points, swap, shielded):
         mate = swap.get(net, net)
         done.update((net, mate))
         if mate == net:
-            if net != "vss":
+            if net in shielded:
+                blocks.append([[net]])
+            elif net != "vss":
                 plain.append([net])
             continue
         p, n = (net, mate) if net in PAIRS else (mate, net)
@@ -449,6 +451,8 @@ def assemble(cell, rows, labels, pins_up=(), spare=(), swap=None, shielded=()):
             edges += [box.left, box.right]
         x_left = -max(abs(x) for x in edges) - 1000
         lefts = []
+        # Signals innermost, then vss, the clocks and vdd, so that no clock riser runs beside a signal's.
+        riser_nets.sort(key=lambda n: 1 if n == "vss" else 2 if n in CLOCKS else 3 if n == "vdd" else 0)
         for net in riser_nets:
             mate = swap.get(net, net)
             first = net if mate == net or net in PAIRS else mate
@@ -556,6 +560,7 @@ PAIRS = {"xp": "xn", "yp": "yn", "mp": "mn", "outp": "outn", "inp": "inn", "vddp
          "cap_ap": "cap_an", "cap_bp": "cap_bn", "senp": "senn", "refp_top": "refn_top",
          "refp_bottom": "refn_bottom", "vrefp": "vrefn"}
 SWAP = {**PAIRS, **{n: p for p, n in PAIRS.items()}}
+CLOCKS = ("p1", "p1b", "p2", "p2b")
 
 
 def interleave(units, a, b):
@@ -694,7 +699,7 @@ def amp(switch, switch_pins, switch_labels):
     labels.update({net: "xop/" + net for net in ("xp", "xn", "yp", "yn", "cap_ap", "cap_bp", "cap_an", "cap_bn")})
     labels["sense"] = "xcm/sense"
     assemble(cell, rows, labels, spare=["p2b"], swap=SWAP,      # p2b reaches no device of the cmfb
-             shielded=("xp", "yp", "mp", "outp"))
+             shielded=("xp", "yp", "mp", "outp") + CLOCKS)
 
     # BOOSTED NODES, LEFT TO RIGHT AS PLACED
     placed = sorted(cell.each_inst(), key=lambda inst: inst.trans.disp.x)
