@@ -445,22 +445,24 @@ def assemble(cell, rows, labels, pins_up=(), spare=(), swap=None, shielded=()):
         for k, net in enumerate(riser_nets):
             riser_x[net] = [x_left - k * RISER_P]
     else:
-        edges = [b[1] for b in item.boxes] + [b[3] for b in item.boxes]
-        for sub, trans in item.instances:
-            box = sub.bbox().transformed(trans)
-            edges += [box.left, box.right]
-        x_left = -max(abs(x) for x in edges) - 1000
-        lefts = []
-        # Signals innermost, then vss, the clocks and vdd, so that no clock riser runs beside a signal's.
+        # Each riser sits just outside the rows it passes, and outside every riser placed before it
+        # over the same height. Signals come first, then vss, the clocks and vdd, so that no clock
+        # riser runs beside a signal's.
+        reach = [max(-r.bbox()[0], r.bbox()[2]) for r in rows]
         riser_nets.sort(key=lambda n: 1 if n == "vss" else 2 if n in CLOCKS else 3 if n == "vdd" else 0)
+        placed = []
         for net in riser_nets:
             mate = swap.get(net, net)
-            first = net if mate == net or net in PAIRS else mate
-            if first not in lefts:
-                lefts.append(first)
-        for k, net in enumerate(lefts):
-            x = x_left - k * RISER_P
-            mate = swap.get(net, net)
+            if net in riser_x or (mate != net and net not in PAIRS and mate in riser_nets):
+                continue
+            spans = track_ys[net] + track_ys.get(mate, [])
+            low, high = min(c for c, _ in spans), max(c for c, _ in spans)
+            bottom, top = min(y for _, y in spans), max(y for _, y in spans)
+            x = -max(reach[max(low - 1, 0):high]) - 1000
+            for px, pb, pt in placed:
+                if pb <= top + RISER_P and bottom <= pt + RISER_P:
+                    x = min(x, px - RISER_P)
+            placed.append((x, bottom, top))
             if mate == net:
                 riser_x[net] = [x, -x]
             else:
@@ -670,17 +672,14 @@ def amp(switch, switch_pins, switch_labels):
     resistor_p = group("res", "vss", [resistor("mp", "xp")], ring_gap=1000)
     output_row = mirrored_row([resistor_p], output_nmos)
 
-    # INPUT PAIR IN ITS OWN WELL, TWO ROWS, THE FIRST BETWEEN THE MILLER UNITS
-    miller = [mim(CC_SIDE, *{"p": ("mp", "outp"), "n": ("mn", "outn")}[f])
-              for f in interleave(MILLER_UNITS, "p", "n")]
-
-    def pair_row(a, b, sides):
+    # INPUT PAIR IN ITS OWN WELL, TWO ROWS
+    def pair_row(a, b):
         fingers = interleave(PAIR_FINGERS // 2, a, b)
         drains = shared_source(fingers, {"p": "xp", "n": "xn"}, "tail")
         gates = [{"p": "inp", "n": "inn"}[f] for f in fingers]
         main = strip(p, PAIR_W, PAIR_L, drains, gates)
         dummies = [strip(p, PAIR_W, PAIR_L, ["tail", "tail"], ["tail"]) for _ in range(2)]
-        return mirrored_row(sides + [spacer(CHOPPER_ROOM)], group(p, "tail", [dummies[0], main, dummies[1]], ties=2))
+        return mirrored_row([spacer(CHOPPER_ROOM)], group(p, "tail", [dummies[0], main, dummies[1]], ties=2))
 
     # TAIL BETWEEN THE OUTPUT PMOS UNITS
     units = []
@@ -691,8 +690,12 @@ def amp(switch, switch_pins, switch_labels):
     pmos = group(p, "vdd", units + [tail] + [mirrored(u, SWAP) for u in reversed(units)], ties=2)
     pmos_row = mirrored_row([], pmos)
 
-    rows = [boot_row, switch_row, load_row, output_row, pair_row("p", "n", miller[:MILLER_UNITS]),
-            pair_row("n", "p", []), pmos_row]
+    # MILLER UNITS
+    miller = [mim(CC_SIDE, *{"p": ("mp", "outp"), "n": ("mn", "outn")}[f])
+              for f in interleave(MILLER_UNITS, "p", "n")]
+
+    rows = [boot_row, switch_row, load_row, output_row, pair_row("p", "n"), pair_row("n", "p"), pmos_row,
+            mirrored_row(miller[:MILLER_UNITS])]
     ports = ("inp inn outp outn senp senn vddp vddn vbp vrep vren vbd icm vrefp vrefn "
              "p1 p1b p2 p2b vdd vss").split()
     labels = {net: net for net in ports}
