@@ -223,12 +223,20 @@ The corners of the specification pair slow with cold and fast with hot. `make cr
 
 ## Layout
 
-The amp (one op-amp with its battery and its CMFB) is drawn by layout/amp.py, a klayout.db script, and `make layout` writes build/layout/amp.gds and build/layout/bootswitch.gds. The script draws every device itself from the kit's layers and rules. Devices sit in rows inside their guard rings, and every net runs as a horizontal met2 trunk in the channel between two rows. Source and drain stripes rise to the channel above on met1, gates and capacitor plates drop to the channel below on met3 or met4, and a met1 riser at the left joins the trunks of a net that reaches several channels.
+The amp (one op-amp with its battery and its CMFB) is drawn by layout/amp.py, a klayout.db script, and `make layout` writes build/layout/amp.gds and build/layout/bootswitch.gds. The script draws every device itself from the kit's layers and rules. Devices sit in rows inside their guard rings, and every net runs as a horizontal met2 trunk in the channel between two rows. Source and drain stripes rise to the channel above on met1, and gates and capacitor plates drop to the channel below on met3 or met4.
 
+The amp is drawn as two mirrored halves about a vertical centre line, so that each p net and its n net see the same wiring. Each row holds a centre group that is symmetric with p and n exchanged, with the p-side items on the left and their mirror images on the right.
+
+- A p net and its n net share one met2 track, one on each side of the centre line, where neither crosses it. The x, y, Miller and output pairs and the clocks run between vss trunks.
+- Risers join the trunks of a net that reaches several channels. They sit just outside the rows they pass, the p net's on the left and the n net's in the mirrored place on the right, with the signals innermost, then vss, the clocks and vdd.
 - The input pair sits in its own n-well tied to tail, in two rows of ABBA and BAAB with a shorted dummy at each end.
 - The three NMOS load units of both sides share their sources in one diffusion in the order A B B A A B, and so do the three output NMOS units. The PMOS units alternate between the sides.
-- The Miller units are placed in the order A B B A A B, the battery caps mirrored about the centre, and the sense caps in A B B A between the two refresh caps.
+- The Miller units are placed A B B A A B in a row of their own, the battery caps are mirrored about the centre, and the sense caps sit in A B B A between the two refresh caps.
+- The vrefn nfet of the CMFB is drawn in the slot that mirrors the vrefp bootswitch. These two switches are different circuits, so their nets are the only ones without a mirror image.
+- 10 um are left free beside both pair rows and beside the load group for the chopper's switches.
 - The bootswitch's nfets with their body on bottom sit in a p-well isolated by deep n-well, whose n-well ring is tied to vdd. Its two pfets with their body on top have their own n-well. The amp places the bootswitch cell three times.
+
+tests/test_layout_mirror.py reads the netlist that `signoff extract signoff/amp.toml amp` writes and compares the wiring capacitance of 16 mirrored pairs of nets, each pair's total and each coupling against its mirror, within 1 fF or 5 %, whichever is larger. It fails on a missing or unreadable netlist, so `make test` draws and extracts the amp first. The refresh caps' bottom plates and vrefp against vrefn differ by 1.2 to 2.3 fF, to p2 and vss, because of the two switches above, and stand as listed expected failures. Run on the extraction of the earlier drawing, whose trunks were ordered by net name, the same test finds 39 mismatches, among them the refresh caps' 11.6 against 26.8 fF.
 
 `signoff run signoff/amp.toml` finds no DRC error in KLayout's kit deck or in Magic's full rules, netgen matches both cells, the amp's gain row holds on its extracted netlist at every corner (86.4, 82.4 and 83.4 dB, CI run of commit f09e091), and its last line is SIGNOFF PASS. The drawn amp covers 32278 um2 and the bootswitch 1878 um2 (the same run's area figures). The planted fault tests/faults/pair_finger.patch wires one pair finger to the other input, and LVS catches it. Magic extracts the nulling resistors as sky130_fd_pr__res_high_po_1p41, the kit's wrapper of res_high_po at w = 1.41 um. In the amp's configuration the bias cell and the integrator's network are simulated from their schematics, as parts of the bench.
 
