@@ -14,7 +14,9 @@ rclk clk_board clk 100
 * stretched cycle 150 takes d0 to the end.
 vq_src q_board 0 pulse(0 {vdd} {10u+1/fclk} 2n 2n {1/fclk-2n} {2/fclk} 75)
 rq q_board q 100
-vqb_src qb_board 0 pulse({vdd} 0 {10u+1/fclk} 2n 2n {1/fclk-2n} {2/fclk} 75)
+* qb is the supply's ramp less the q pulses, so it starts at 0 V with vdd.
+vqb_ramp qb_high 0 pwl(0 0 10u {vdd})
+vqb_src qb_board qb_high pulse(0 {-vdd} {10u+1/fclk} 2n 2n {1/fclk-2n} {2/fclk} 75)
 rqb qb_board qb 100
 
 * INPUT
@@ -62,5 +64,9 @@ let step_v = out_final - out_start
 let error_mv = 1000*abs(out_check - out_final)
 echo "step_v = $&step_v"
 echo "error_mv = $&error_mv"
+
+* The model fits its slow tail to this step.
+set wr_singlescale
+wrdata step.txt diff
 .endc
 .end

@@ -8,7 +8,7 @@ import numpy as np
 
 from measure import read_table
 from measure.noise import BAND, band_integral, white_level
-from model.loop import Integrator, Parameters
+from model.loop import Integrator, Parameters, step_error
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -24,11 +24,17 @@ DRAWN = ("amp",)
 INT1_DECK = "benches/int1_p2.sp"
 INT2_DECK = "benches/int2_p2.sp"
 SLEW_DECK = "benches/model_slew.sp"
+SETTLING_DECK = "benches/settling.sp"
 COMPARATOR_DECK = "benches/comparator.sp"
 PHASES_DECK = "benches/phases.sp"
+CAPACITOR_DECK = "benches/model_caps.sp"
 
-CS1, CI1 = 1e-12, 2e-12
-CS2, CI2 = 0.25e-12, 0.5e-12
+# Span of the settling step that the slow tail is fitted over, from the start of the window.
+# The fast pole and the slewing are gone by its start, and the residual is still well above the
+# solver's resolution at its end.
+TAIL_SPAN = (300e-9, 3e-6)
+TAIL_FLOOR = 1e-6               # V, residuals below this are left out of the fit
+SETTLING_CHECK = 440e-9         # the settling row's instant after p2d rises
 
 # The output range row, 0.35 to 1.15 V a side, as a differential peak. The slew bench's
 # staircase reads wider ranges (0.08 to 1.40 V a side at tt).
@@ -148,29 +154,62 @@ def opamp_noise(path, fu):
     return white, flicker / math.log(BAND[1] / BAND[0])
 
 
+def slow_tail(path, start, step):
+    """Share of the step and time constant of the slow tail of a step response file.
+
+    The file holds time and the differential output. The final value is the last sample, and
+    log |residual| is fitted with a straight line over TAIL_SPAN from `start`.
+    """
+    time, out = read_table(path)
+    final = out[-1]
+    residual = (final - out) * math.copysign(1.0, step)
+    chosen = (time >= start + TAIL_SPAN[0]) & (time <= start + TAIL_SPAN[1]) & (residual > TAIL_FLOOR)
+    if np.count_nonzero(chosen) < 10:
+        raise BlockError(f"{path}: too few points of the slow tail to fit")
+    slope, intercept = np.polyfit(time[chosen] - start, np.log(residual[chosen]), 1)
+    if slope >= 0:
+        raise BlockError(f"{path}: the slow tail does not decay")
+    return math.exp(intercept) / abs(step), -1.0 / slope
+
+
+def capacitors(figures):
+    """Cs1, Ci1, Cs2 and Ci2 in F from the capacitor deck."""
+    return tuple(figure(figures, name, CAPACITOR_DECK) * 1e-15
+                 for name in ("cs1_ff", "ci1_ff", "cs2_ff", "ci2_ff"))
+
+
 def block_parameters(folder, temp_c):
     """Parameters of the model from the block decks, simulated at the sign-off corner."""
     folder = Path(folder)
     int1 = run_deck(INT1_DECK, folder, "int1")
     int2 = run_deck(INT2_DECK, folder, "int2")
-    slew = run_deck(SLEW_DECK, folder, "slew")
+    slew_steps = run_deck(SLEW_DECK, folder, "slew")
+    settling = run_deck(SETTLING_DECK, folder, "settling")
     comparator = run_deck(COMPARATOR_DECK, folder, "comparator")
     phases = run_deck(PHASES_DECK, folder, "phases")
+    cs1, ci1, cs2, ci2 = capacitors(run_deck(CAPACITOR_DECK, folder, "capacitors"))
 
-    # The second integrator's op-amp is the same cell with a lighter load than the first's
-    # (the comparator against Cs2 and the refresh caps), so it takes the first's slew rate.
-    slew_pos = figure(slew, "slew_pos_v_per_us", SLEW_DECK) * 1e6
-    slew_neg = figure(slew, "slew_neg_v_per_us", SLEW_DECK) * 1e6
+    # The slew figures are single-ended, worst of rise and fall. A differential step moves both
+    # outputs the opposite way, so its rate is their sum in either direction. The second
+    # integrator's op-amp is the same cell with a lighter load, so it takes the first's rates.
+    slew = (figure(slew_steps, "slew_pos_v_per_us", SLEW_DECK)
+            + figure(slew_steps, "slew_neg_v_per_us", SLEW_DECK)) * 1e6
     window = figure(phases, "window_ns", PHASES_DECK) * 1e-9
     fu1 = figure(int1, "fu_mhz", INT1_DECK) * 1e6
     white, flicker = opamp_noise(folder / "noise1.txt", fu1)
 
+    # The second integrator takes the first one's tail, because it has no step bench of its own.
+    share, tail_tau = slow_tail(folder / "step.txt", figure(settling, "t_window", SETTLING_DECK),
+                                figure(settling, "step_v", SETTLING_DECK))
+
     params = Parameters(
-        int1=Integrator(cs=CS1, ci=CI1, gain_db=figure(int1, "gain_db", INT1_DECK), fu_hz=fu1,
-                        slew_pos=slew_pos, slew_neg=slew_neg, window_s=window, swing=SWING),
-        int2=Integrator(cs=CS2, ci=CI2, gain_db=figure(int2, "gain_db", INT2_DECK),
+        int1=Integrator(cs=cs1, ci=ci1, gain_db=figure(int1, "gain_db", INT1_DECK), fu_hz=fu1,
+                        slew_pos=slew, slew_neg=slew, window_s=window, swing=SWING,
+                        tail_share=share, tail_tau_s=tail_tau),
+        int2=Integrator(cs=cs2, ci=ci2, gain_db=figure(int2, "gain_db", INT2_DECK),
                         fu_hz=figure(int2, "fu_mhz", INT2_DECK) * 1e6,
-                        slew_pos=slew_pos, slew_neg=slew_neg, window_s=window, swing=SWING),
+                        slew_pos=slew, slew_neg=slew, window_s=window, swing=SWING,
+                        tail_share=share, tail_tau_s=tail_tau),
         temp_c=temp_c,
         white_v2_hz=white,
         flicker_v2=flicker,
@@ -183,13 +222,17 @@ def block_parameters(folder, temp_c):
 def describe(params):
     """Figures of a parameter set, in the units the benches print."""
     return {
+        "cs1_ff": params.int1.cs * 1e15,
+        "cs2_ff": params.int2.cs * 1e15,
         "gain1_db": params.int1.gain_db,
         "fu1_mhz": params.int1.fu_hz / 1e6,
         "gain2_db": params.int2.gain_db,
         "fu2_mhz": params.int2.fu_hz / 1e6,
-        "slew_pos_v_per_us": params.int1.slew_pos / 1e6,
-        "slew_neg_v_per_us": params.int1.slew_neg / 1e6,
+        "slew_diff_v_per_us": params.int1.slew_pos / 1e6,
         "window_ns": params.int1.window_s * 1e9,
+        "tail_share_ppm": params.int1.tail_share * 1e6,
+        "tail_tau_ns": params.int1.tail_tau_s * 1e9,
+        "model_settling_mv": abs(step_error(0.4, params.int1, SETTLING_CHECK)) * 1e3,
         "white_nv_rthz": math.sqrt(params.white_v2_hz) * 1e9,
         "flicker_uv_at_1hz": math.sqrt(params.flicker_v2) * 1e6,
         "comparator_offset_mv": params.comparator_offset * 1e3,
@@ -210,3 +253,15 @@ def sampled_states(path, delay, fclk, cycle, before=5e-9):
     v1 = np.interp(at, time, columns[1]) - np.interp(at, time, columns[2])
     v2 = np.interp(at, time, columns[3]) - np.interp(at, time, columns[4])
     return float(v1), float(v2)
+
+
+def sampled_trajectory(path, delay, fclk, start, count, before=5e-9):
+    """Both integrators' differential outputs ahead of the edges that start cycles start .. start+count-1."""
+    columns = read_table(path, columns=5)
+    time = columns[0]
+    at = delay + np.arange(start, start + count) / fclk - before
+    if at[0] < time[0] or at[-1] > time[-1]:
+        raise BlockError(f"{path}: no samples from {at[0]:.4g} s to {at[-1]:.4g} s")
+    v1 = np.interp(at, time, columns[1]) - np.interp(at, time, columns[2])
+    v2 = np.interp(at, time, columns[3]) - np.interp(at, time, columns[4])
+    return v1, v2

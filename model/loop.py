@@ -21,10 +21,12 @@ class Integrator:
     ci: float                           # integrating capacitor, F
     gain_db: float = math.inf           # op-amp DC gain in this integrator
     fu_hz: float = math.inf             # loop unity-gain frequency in the integration phase
-    slew_pos: float = math.inf          # V/s, rising and falling output
+    slew_pos: float = math.inf          # differential V/s, rising and falling output
     slew_neg: float = math.inf
     window_s: float = 440e-9            # integration window, p2d rising to p2 falling
     swing: float = math.inf             # differential output peak, V
+    tail_share: float = 0.0             # share of each step that settles with tail_tau_s
+    tail_tau_s: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -56,22 +58,30 @@ class Run:
 def settle(start, step, stage):
     """Output at the end of the integration window for a wanted step.
 
-    Slewing at the side's slew rate until the remaining error is slew x tau, then a single-pole
-    exponential with tau = 1 / (2 pi fu).
+    Slewing at the direction's slew rate until the remaining error is slew x tau, then a
+    single-pole exponential with tau = 1 / (2 pi fu). A share of the step settles with the slow
+    tail's own time constant from the start of the window.
     """
+    return start + step - step_error(step, stage, stage.window_s)
+
+
+def step_error(step, stage, window):
+    """Part of a wanted step still missing `window` after the integration phase starts."""
+    tail = 0.0
+    if stage.tail_share and stage.tail_tau_s > 0:
+        tail = step * stage.tail_share * math.exp(-window / stage.tail_tau_s)
     if math.isinf(stage.fu_hz):
-        return start + step
+        return tail
     tau = 1.0 / (2 * math.pi * stage.fu_hz)
-    window = stage.window_s
     slew = stage.slew_pos if step > 0 else stage.slew_neg
     size = abs(step)
     if size <= slew * tau:
-        return start + step * (1.0 - math.exp(-window / tau))
+        return step * math.exp(-window / tau) + tail
     slewing = size / slew - tau
     sign = 1.0 if step > 0 else -1.0
     if slewing >= window:
-        return start + sign * slew * window
-    return start + step - sign * slew * tau * math.exp(-(window - slewing) / tau)
+        return step - sign * slew * window
+    return sign * slew * tau * math.exp(-(window - slewing) / tau) + tail
 
 
 def clip(value, swing):
@@ -117,7 +127,7 @@ def simulate(vin, params=None, seed=0, state=(0.0, 0.0, 0)):
     ratios = []
     for stage in (params.int1, params.int2):
         draw = 1 + params.capacitor_sigma * rng.standard_normal(2)
-        ratios.append(COEFFICIENT * draw[0] / draw[1])
+        ratios.append(stage.cs / stage.ci * draw[0] / draw[1])
 
     # NOISE AT EACH INTEGRATOR'S INPUT
     kelvin = params.temp_c + 273.15
@@ -162,6 +172,27 @@ def simulate(vin, params=None, seed=0, state=(0.0, 0.0, 0)):
         bits[n] = bit
         last = bit
     return Run(bits=bits, v1=v1_trace, v2=v2_trace)
+
+
+def replay(vin, bits, v1, v2, params):
+    """Each integrator's output one cycle on, stepped from the given outputs with the given bits.
+
+    Cycle n starts from v1[n] and v2[n] and takes the step of bit[n], so the result holds the
+    model's v1[n+1] and v2[n+1]. No noise or mismatch is drawn.
+    """
+    vin = np.asarray(vin, dtype=float)
+    bits = np.asarray(bits)
+    v1 = np.asarray(v1, dtype=float)
+    v2 = np.asarray(v2, dtype=float)
+    pole1, gain1 = leak_and_gain(params.int1, params.int1.cs / params.int1.ci)
+    pole2, gain2 = leak_and_gain(params.int2, params.int2.cs / params.int2.ci)
+    next1 = np.zeros(bits.size)
+    next2 = np.zeros(bits.size)
+    for n in range(bits.size):
+        dac = params.vref if bits[n] else -params.vref
+        next1[n] = clip(settle(pole1 * v1[n], gain1 * (vin[n] - dac), params.int1), params.int1.swing)
+        next2[n] = clip(settle(pole2 * v2[n], gain2 * (v1[n] - dac), params.int2), params.int2.swing)
+    return next1, next2
 
 
 def tone(count, amplitude, frequency=1000.0, fs=FS, phase=0.0):
