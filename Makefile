@@ -3,14 +3,20 @@ PYTHON ?= python3
 # the Python that has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: test modulator signoff budget layout plot amp-signoff crossings model model-corners sweep-amplitude sweep-offset
+.PHONY: test modulator trajectory-case signoff budget layout plot amp-signoff crossings model model-corners sweep-amplitude sweep-offset
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Whole modulator at the typical corner, 0.2 V DC input: density and power
+# Whole modulator at the typical corner, 0.2 V DC input: block runs, density, power, the model's
+# agreement and trajectory
+MODULATOR_RUN := build/modulator
 modulator: layout
-	signoff sim $(CONFIG) modulator --corner tt
+	signoff sim $(CONFIG) modulator --corner tt --out $(MODULATOR_RUN)
+
+# The recorded trajectory that the model tests replay, from the tt run above
+trajectory-case: modulator
+	$(PYTHON) tests/cases/make_trajectory.py $(MODULATOR_RUN)/spec/modulator/tt --command "signoff sim $(CONFIG) modulator --corner tt"
 
 budget:
 	$(PYTHON) -m model.budget

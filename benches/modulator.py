@@ -21,31 +21,6 @@ COUNT = 256
 DC_INPUT = 0.2
 
 
-def quiet(params):
-    """The model as the transistor transient sees it, without device noise or capacitor mismatch."""
-    return dataclasses.replace(params, kt_noise=False, white_v2_hz=0.0, flicker_v2=0.0,
-                               capacitor_sigma=0.0)
-
-
-def trajectory_figures(params, bits, v1, v2, vin=DC_INPUT):
-    """RMS and largest difference, in mV, between the model's and the transistors' outputs.
-
-    `bits` holds the decisions of the counted cycles, and v1 and v2 the transistors' outputs at
-    the start of those cycles and of the one after. Each cycle the model steps from the
-    transistors' own outputs with their own bit.
-    """
-    count = len(bits)
-    model1, model2 = loop.replay(np.full(count, vin), bits, v1[:count], v2[:count], quiet(params))
-    miss1 = (model1 - v1[1:count + 1]) * 1e3
-    miss2 = (model2 - v2[1:count + 1]) * 1e3
-    return {
-        "traj_v1_rms_mv": float(np.sqrt(np.mean(miss1 ** 2))),
-        "traj_v1_max_mv": float(np.max(np.abs(miss1))),
-        "traj_v2_rms_mv": float(np.sqrt(np.mean(miss2 ** 2))),
-        "traj_v2_max_mv": float(np.max(np.abs(miss2))),
-    }
-
-
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
@@ -64,10 +39,10 @@ def main():
 
         # MODEL FROM THE SAME STATE
         state = (v1[0], v2[0], int(bits[0]))
-        model_bits = loop.simulate(np.full(COUNT, DC_INPUT), quiet(params), state=state).bits
+        model_bits = loop.simulate(np.full(COUNT, DC_INPUT), loop.quiet(params), state=state).bits
 
         # MODEL ON THE TRANSISTORS' BITS
-        trajectory = trajectory_figures(params, counted, v1, v2)
+        trajectory = loop.trajectory(params, counted, v1, v2, DC_INPUT)
     except (BlockError, MeasureError, OSError, ValueError) as error:
         print(f"modulator: {error}", file=sys.stderr)
         return 1

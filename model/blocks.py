@@ -240,21 +240,6 @@ def describe(params):
     }
 
 
-def sampled_states(path, delay, fclk, cycle, before=5e-9):
-    """Differential outputs of both integrators just ahead of the clock edge that starts `cycle`.
-
-    The file holds time, v1p, v1n, v2p and v2n as written by wrdata with wr_singlescale.
-    """
-    columns = read_table(path, columns=5)
-    time = columns[0]
-    at = delay + cycle / fclk - before
-    if at < time[0] or at > time[-1]:
-        raise BlockError(f"{path}: no sample at {at:.4g} s")
-    v1 = np.interp(at, time, columns[1]) - np.interp(at, time, columns[2])
-    v2 = np.interp(at, time, columns[3]) - np.interp(at, time, columns[4])
-    return float(v1), float(v2)
-
-
 def sampled_trajectory(path, delay, fclk, start, count, before=5e-9):
     """Both integrators' differential outputs ahead of the edges that start cycles start .. start+count-1."""
     columns = read_table(path, columns=5)

@@ -195,6 +195,35 @@ def replay(vin, bits, v1, v2, params):
     return next1, next2
 
 
+def quiet(params):
+    """The model as a transistor transient sees it, without device noise or capacitor mismatch."""
+    return replace(params, kt_noise=False, white_v2_hz=0.0, flicker_v2=0.0, capacitor_sigma=0.0)
+
+
+def trajectory(params, bits, v1, v2, vin):
+    """RMS and largest difference, in mV, of the model's outputs from the transistors'.
+
+    `bits` holds the decisions of the compared cycles, and v1 and v2 the transistors' outputs at
+    the start of each of those cycles and of the one after. Each cycle the model steps from the
+    transistors' own outputs with their own bit.
+    """
+    bits = np.asarray(bits)
+    v1 = np.asarray(v1, dtype=float)
+    v2 = np.asarray(v2, dtype=float)
+    count = bits.size
+    if v1.size != count + 1 or v2.size != count + 1:
+        raise ValueError(f"{count} bits need {count + 1} outputs of each integrator")
+    model1, model2 = replay(np.full(count, vin), bits, v1[:count], v2[:count], quiet(params))
+    miss1 = (model1 - v1[1:]) * 1e3
+    miss2 = (model2 - v2[1:]) * 1e3
+    return {
+        "traj_v1_rms_mv": float(np.sqrt(np.mean(miss1 ** 2))),
+        "traj_v1_max_mv": float(np.max(np.abs(miss1))),
+        "traj_v2_rms_mv": float(np.sqrt(np.mean(miss2 ** 2))),
+        "traj_v2_max_mv": float(np.max(np.abs(miss2))),
+    }
+
+
 def tone(count, amplitude, frequency=1000.0, fs=FS, phase=0.0):
     n = np.arange(count)
     return amplitude * np.sin(2 * math.pi * frequency * n / fs + phase)
