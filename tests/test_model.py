@@ -1,14 +1,16 @@
 import dataclasses
 import json
 import math
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure.sndr import POINTS, bitstream_sndr
 from model import loop
-from model.blocks import BlockError, drawn_nets, flatten, opamp_noise, sampled_states
-from model.sweep import load
+from model.blocks import BlockError, drawn_nets, flatten, opamp_noise, sampled_trajectory, slow_tail
+from model.sweep import load, parameters
 
 FS = loop.FS
 
@@ -45,6 +47,12 @@ def test_finite_gain_leak_of_known_case():
     assert pole == pytest.approx(1.01 / 1.015)
     assert gain == pytest.approx(0.5 / 1.015)
     assert loop.leak_and_gain(stage(), 0.5) == (1.0, 0.5)
+
+
+def test_tail_leaves_its_share_at_the_window():
+    tail = stage(fu_hz=10e6, slew_pos=8e6, slew_neg=8e6, window_s=440e-9, tail_share=2e-4, tail_tau_s=1e-6)
+    assert loop.step_error(0.4, tail, 440e-9) == pytest.approx(0.4 * 2e-4 * math.exp(-0.44), rel=1e-3)
+    assert loop.settle(0.0, -0.4, tail) == pytest.approx(-0.4 + 0.4 * 2e-4 * math.exp(-0.44), abs=1e-9)
 
 
 # LOOP
@@ -149,17 +157,39 @@ def test_opamp_noise_of_garbled_file_fails(tmp_path):
         opamp_noise(path, 9e6)
 
 
-def test_sampled_states_read_before_the_edge(tmp_path):
+def test_sampled_trajectory_reads_before_each_edge(tmp_path):
     time = np.linspace(0, 20e-6, 2001)
     v1p, v1n = 0.75 + time * 1e4, 0.75 - time * 1e4
     v2p, v2n = 0.8 + 0 * time, 0.7 + 0 * time
     path = tmp_path / "states.txt"
     np.savetxt(path, np.column_stack([time, v1p, v1n, v2p, v2n]))
-    v1, v2 = sampled_states(path, 10e-6, 1e6, 2)
-    assert v1 == pytest.approx(2 * 1e4 * (12e-6 - 5e-9))
-    assert v2 == pytest.approx(0.1)
+    v1, v2 = sampled_trajectory(path, 10e-6, 1e6, 2, 3)
+    assert v1 == pytest.approx(2 * 1e4 * (np.array([12e-6, 13e-6, 14e-6]) - 5e-9))
+    assert v2 == pytest.approx([0.1] * 3)
     with pytest.raises(BlockError):
-        sampled_states(path, 10e-6, 1e6, 20)
+        sampled_trajectory(path, 10e-6, 1e6, 9, 3)
+
+
+def test_slow_tail_fit_of_known_step(tmp_path):
+    start, step, share, tau = 5e-6, 0.4, 2e-4, 1.1e-6
+    time = np.linspace(0, start + 5e-6, 20001)
+    after = np.clip(time - start, 0, None)
+    out = np.where(time < start, 0.0,
+                   step * (1 - 0.9995 * np.exp(-after / 18e-9)) - step * share * np.exp(-after / tau))
+    out[-1] = step
+    path = tmp_path / "step.txt"
+    np.savetxt(path, np.column_stack([time, out]))
+    found_share, found_tau = slow_tail(path, start, step)
+    assert found_share == pytest.approx(share, rel=0.05)
+    assert found_tau == pytest.approx(tau, rel=0.05)
+
+
+def test_slow_tail_of_flat_step_fails(tmp_path):
+    time = np.linspace(0, 10e-6, 1001)
+    path = tmp_path / "step.txt"
+    np.savetxt(path, np.column_stack([time, np.full(time.size, 0.4)]))
+    with pytest.raises(BlockError):
+        slow_tail(path, 5e-6, 0.4)
 
 
 def test_sweep_reads_what_the_bench_writes(tmp_path):
@@ -170,3 +200,66 @@ def test_sweep_reads_what_the_bench_writes(tmp_path):
     corner, loaded = load(folder / "parameters.json")
     assert corner == "fast_hot"
     assert loaded == params
+
+
+# TRAJECTORY
+CASE = Path(__file__).resolve().parent / "cases" / "trajectory" / "tt.json"
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "modulator.toml"
+
+
+def trajectory_rows():
+    rows = tomllib.loads(CONFIG.read_text())["spec"]
+    found = {row["figure"].split(".", 1)[1]: row["max"] for row in rows
+             if row["figure"].startswith("modulator.traj_")}
+    assert set(found) == {"traj_v1_rms_mv", "traj_v1_max_mv", "traj_v2_rms_mv", "traj_v2_max_mv"}
+    return found
+
+
+def replayed(change):
+    case = json.loads(CASE.read_text())
+    params = change(parameters(case["parameters"]))
+    return loop.trajectory(params, case["bits"], case["v1"], case["v2"], case["dc_input"])
+
+
+def missed_rows(change):
+    figures = replayed(change)
+    return sorted(name for name, bound in trajectory_rows().items() if not figures[name] <= bound)
+
+
+def both(params, **values):
+    return dataclasses.replace(params, int1=dataclasses.replace(params.int1, **values),
+                               int2=dataclasses.replace(params.int2, **values))
+
+
+def test_recorded_transistor_run_meets_the_rows():
+    assert missed_rows(lambda params: params) == []
+
+
+BROKEN = {
+    "gain_30_db": lambda params: both(params, gain_db=30.0),
+    "fu_0p5_mhz": lambda params: both(params, fu_hz=0.5e6),
+    "int2_coefficient_0p3": lambda params: dataclasses.replace(
+        params, int2=dataclasses.replace(params.int2, cs=0.3 * params.int2.cs)),
+}
+
+
+@pytest.mark.parametrize("name", sorted(BROKEN))
+def test_broken_model_misses_a_row(name):
+    assert missed_rows(BROKEN[name])
+
+
+@pytest.mark.xfail(strict=True, reason="the model replays the transistors' own bits, so its "
+                   "comparator never decides and its offset cannot move the trajectory")
+def test_comparator_offset_misses_a_row():
+    assert missed_rows(lambda params: dataclasses.replace(params, comparator_offset=0.15))
+
+
+def test_trajectory_needs_one_output_more_than_bits():
+    with pytest.raises(ValueError):
+        loop.trajectory(loop.Parameters.ideal(), [1, 0], [0.0, 0.1], [0.0, 0.1], 0.2)
+
+
+def test_ideal_replay_follows_the_ideal_loop():
+    run = loop.simulate(np.full(65, 0.2), loop.Parameters.ideal(), state=(0.05, -0.1, 0))
+    figures = loop.trajectory(loop.Parameters.ideal(), run.bits[:64], run.v1, run.v2, 0.2)
+    assert max(figures.values()) < 1e-9

@@ -151,7 +151,7 @@ model/loop.py is the behavioural model of the loop. Each cycle the comparator de
     v1[n+1] = p1 v1[n] + g1 (vin[n] + e1[n] - vref d[n])
     v2[n+1] = p2 v2[n] + g2 (v1[n] + e2[n] - vref d[n])
 
-The pole p and gain g of each integrator follow from the op-amp's DC gain A and the coefficient Cs/Ci = 0.5, as p = (1 + 1/A) / (1 + (1 + Cs/Ci)/A). Each step slews at the measured rate of its direction until the remaining error is SR tau, then settles with tau = 1 / (2 pi fu) until the end of the integration window, and is clipped at 0.8 V differential (the output range row). The noise e at each integrator's input holds the sampled kT/C (4 kT / Cs), the op-amp's white density folded over pi/2 fu, and its flicker as a seeded 1/f sequence. Capacitor mismatch draws each capacitor with a sigma of 1 %, the ratio accuracy better than 1 % that matching techniques give according to the thesis on low-voltage class-AB stages and a band-pass sigma-delta modulator (translated title), chapter 4, section 4.3.2. It is a cited figure, because the kit's MIM has no local mismatch. Noise and mismatch use numpy's seeded generator.
+The pole p and gain g of each integrator follow from the op-amp's DC gain A and the coefficient Cs/Ci, as p = (1 + 1/A) / (1 + (1 + Cs/Ci)/A). Each step slews at the differential slew rate until the remaining error is SR tau, then settles with tau = 1 / (2 pi fu) until the end of the integration window, and is clipped at 0.8 V differential (the output range row). A small share of every step settles with the slow tail's own time constant from the start of the window, and what is left of it at the window's end is missing from the step. The noise e at each integrator's input holds the sampled kT/C (4 kT / Cs), the op-amp's white density folded over pi/2 fu, and its flicker as a seeded 1/f sequence. Capacitor mismatch draws each capacitor with a sigma of 1 %, the ratio accuracy better than 1 % that matching techniques give according to the thesis on low-voltage class-AB stages and a band-pass sigma-delta modulator (translated title), chapter 4, section 4.3.2. It is a cited figure, because the kit's MIM has no local mismatch. Noise and mismatch use numpy's seeded generator.
 
 The model bench (`benches/model.py`, a command bench) simulates its blocks at the corner through signoff's header and netlist, with the extracted amp and bootswitch:
 
@@ -159,11 +159,13 @@ The model bench (`benches/model.py`, a command bench) simulates its blocks at th
 |---|---|---|
 | first integrator in p2 | benches/int1_p2.sp | DC gain, loop fu, op-amp noise density (white floor and flicker) |
 | second integrator in p2 | benches/int2_p2.sp | DC gain, loop fu |
-| first integrator, full-scale steps | benches/model_slew.sp | slew rate of each direction, taken for both integrators |
+| first integrator, full-scale steps | benches/model_slew.sp | single-ended slew rate of each output |
+| first integrator, 0.4 V step in a stretched phase | benches/settling.sp | slow tail, share and time constant |
 | comparator ramp | benches/comparator.sp | offset and hysteresis |
 | phases | benches/phases.sp | integration window, p2d rising to p2 falling |
+| one MIM unit of each integrator under a 1 V/us ramp | benches/model_caps.sp | Cs1, Ci1, Cs2 and Ci2 at the corner |
 
-The second integrator takes the first one's slew rate, because its op-amp is the same cell with a lighter load. The bench then runs the model at the corner's temperature with a 1 kHz tone at -6 dBFS over 1024 + 65536 cycles for four seeds, and prints each SNDR and the ones density at 0.2 V. Nothing is read from another bench, and the bench runs without mismatch, so its comparator offset is the systematic one.
+The slew bench reads each output on its own, so the differential rate of a step in either direction is the sum of the two outputs' rates. The slow tail is fitted to the settling deck's step as a straight line through the log of the residual from 300 ns to 3 us after p2d rises, the residual being taken against the output 5 us into the stretched phase. The fit gives the tail's share of the step at the start of the window and its time constant. The bench prints the model's own error 440 ns into a 0.4 V step as model_settling_mv, which is the settling row's measurement made on the model. Cs is four MIM units and Ci eight, so the capacitor deck scales one unit's charging current by the count. The second integrator takes the first one's slew rates and tail, because its op-amp is the same cell with a lighter load. The bench then runs the model at the corner's temperature with a 1 kHz tone at -6 dBFS over 1024 + 65536 cycles for four seeds, and prints each SNDR and the ones density at 0.2 V. Nothing is read from another bench, and the bench runs without mismatch, so its comparator offset is the systematic one.
 
 SNDR is measured by `measure/sndr.py` from exactly 65536 bitstream samples (bit 1 at +0.5 V, bit 0 at -0.5 V) with a Hann window. The 1 kHz tone on bin 64 and two bins either side are the signal, and every other bin from 20 Hz to 4 kHz (bins 2 to 256), harmonics included, is noise and distortion. The measurement fails on a record of the wrong length, a tone off a bin, a level more than 1 dB from the expected one or a phase more than 90 degrees away, so a swapped bit polarity or a scale error can never produce a figure. Its pytest cases are in tests/test_sndr.py.
 

@@ -48,6 +48,7 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Closed bootswitch found off by .op.** Widening the bias cell's 4/2 mirror units to 8/2, so that the vbp sinks would have 0.1 V beyond saturation at slow_cold instead of 0.084 V, changed nothing in the first integrator's network. Yet the loop deck's .op at fast_hot then found the vrefp DAC bootswitch (xsdpp) with 0.22 V of VGS instead of 0.83 V, with the same tie on its boosted node. Its channel noise added about 10 uV in band, and the differential margin read 95 instead of 82 degrees. The fixture ties only the boosted node's offset from the bottom plate, so the switch's gate can settle at a second operating point. The mirror change was taken back at first. With the stiffer ties and the 30-cycle start-up of the loop decks, the 8/2 units no longer move any loop or noise figure (0.1 degree and 0.01 uV at most, three corners, extracted amp), so they are in, and the vbp sinks keep 0.106 V beyond saturation at slow_cold (schematic).
 
 - **Output range set by recovery from the rail.** The high edge of outn and the low edge of outp were read on the staircase just after it left the rail, where the CMFB was still pulling the common mode back by a fraction of a millivolt a cycle. That moved each side's steps by more than 0.35 % of 50 mV, so outn's high edge read 1.107 V, 1.138 V after the staircase was lengthened and 1.118 V after the tail change, while outp's low edge read 0.31 V at tt where outn's read 0.10 V. The bench now runs a third staircase back across the whole range, and every edge is walked outward from the common mode on a staircase that started at the other rail. An edge that the staircase never passes reads as no range.
+- **Decision source up before the supply.** The settling deck's qb source started at VDD while the supply was still at 0 V, which forward biases the DAC driver's junctions at power-up. qb is now the supply's ramp less the q pulses, so it starts at 0 V. The settling figure moved from 0.075 to 0.074 mV at tt (block run of the modulator bench, extracted amp).
 
 ## Sign-off configuration
 
@@ -58,6 +59,9 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Budget printed no flicker.** A factor of 1e-12 was applied twice. It showed on the first run.
 - **A negative density passed the noise code.** Squaring hid the sign. The sign is checked before squaring.
 - **Half-period clock error invisible.** A bit read only at mid-cycle holds across the edge, so a falling edge taken for a rising one went unseen. Each bit is now also read at a quarter and three quarters of its cycle and must not change.
+- **Model slew without effect.** The model took the slew bench's single-ended rates as differential ones and settled with one pole alone, so a 0.4 V step left 1.6e-10 V at 440 ns where the transistors leave 0.075 mV. A differential step now moves at the sum of the two outputs' rates, and a slow tail fitted to the settling deck's step (about 300 ppm of the step with a time constant near 1 us) is added to every step.
+- **Model capacitors at nominal.** The model took 1 pF and 0.25 pF at every corner, while the kit's low MIM corner makes them 0.865 and 0.841 of that at fast_hot. The capacitors now come from a deck that measures one unit of each integrator in the netlist of the corner.
+- **Agreement that cannot fail.** With a DC input the ones density over 256 cycles is fixed by the first integrator's charge balance, so models with 30 dB of gain, 0.5 MHz of fu, a third of int2's coefficient or 150 mV of comparator offset all agreed within 0.008. The model is now also stepped from the transistors' own outputs with their own bits, and both integrators' outputs are compared cycle by cycle.
 
 ## Layout
 
