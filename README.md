@@ -180,16 +180,16 @@ The modulator bench (`benches/modulator.py`, a command bench) runs the model's b
 
 The model is restarted every cycle because a free run on the transistors' bits integrates every small step error of the transistor integrators, and the second integrator integrates it again. On the tt run below a free run from cycle 32 ended 3.5 mV away on v1 and 230 mV away on v2, so that figure would measure the transistors' offset rather than the model.
 
-The trajectory bounds were set from the model's parameters and the bench's resolution before any run was compared, as the sum of four terms at the worst corner:
+The trajectory bounds were set from the model's parameters and the bench's resolution before any run was compared, as the sum of four terms at the worst corner (slow_cold for tail and gain, fast_hot for the supply):
 
 | term | basis | v1, mV | v2, mV |
 |---|---|---|---|
-| slow tail | the model's residual of the largest step (0.35 V and 0.65 V), at the settling row's 0.075 mV for 0.4 V, taken again in full | 0.066 | 0.122 |
-| finite gain | (0.8 V swing + largest step) / A at 82.4 dB, for parasitic capacitance on the virtual grounds that the model does not carry | 0.087 | 0.110 |
+| slow tail | the model's residual of the largest step (0.35 V and 0.65 V), at the settling row's 0.0754 mV for 0.4 V, taken again in full | 0.066 | 0.123 |
+| finite gain | (0.8 V swing + largest step) / A at 82.35 and 82.31 dB, for parasitic capacitance on the virtual grounds that the model does not carry | 0.088 | 0.111 |
 | solver | reltol 1e-4 of both outputs at both samples, 2 reltol VDD at 1.6 V | 0.320 | 0.320 |
 | reference droop | (Cs1 + Cs2) x 0.5 V on each 10 nF reference, through Cs/Ci | 0.063 | 0.063 |
 | largest difference (row, rounded up) | sum | 0.54 | 0.62 |
-| RMS (row, rounded up) | the solver term as uniform (divided by the square root of 3), the others in full | 0.41 | 0.48 |
+| RMS (row, rounded up) | the solver term as uniform (divided by the square root of 3), the others in full | 0.41 | 0.49 |
 
 The states are read where the output moves only with the slow tail, well under 1 uV in the 10 ns of the time-step cap, and kT/C is left out of both runs, so neither adds a term.
 
