@@ -167,6 +167,18 @@ The model bench (`benches/model.py`, a command bench) simulates its blocks at th
 
 The slew bench reads each output on its own, so the differential rate of a step in either direction is the sum of the two outputs' rates. The slow tail is fitted to the settling deck's step as a straight line through the log of the residual from 300 ns to 3 us after p2d rises, the residual being taken against the output 5 us into the stretched phase. The fit gives the tail's share of the step at the start of the window and its time constant. The bench prints the model's own error 440 ns into a 0.4 V step as model_settling_mv, which is the settling row's measurement made on the model. Cs is four MIM units and Ci eight, so the capacitor deck scales one unit's charging current by the count. The second integrator takes the first one's slew rates and tail, because its op-amp is the same cell with a lighter load. The bench then runs the model at the corner's temperature with a 1 kHz tone at -6 dBFS over 1024 + 65536 cycles for four seeds, and prints each SNDR and the ones density at 0.2 V. Nothing is read from another bench, and the bench runs without mismatch, so its comparator offset is the systematic one.
 
+The block figures that changed, from `signoff sim signoff/modulator.toml model --corner tt,slow_cold,fast_hot -j 1` on the tree of commit 35015fd (extracted amp and bootswitch, the fast_hot block figures from the modulator bench's run of the same decks). The transistors' settling error is the settling deck's, run as a block.
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Cs1 / Cs2, fF (capacitor deck) | 999.9 / 250.0 | 1134.0 / 288.3 | 874.9 / 215.0 |
+| differential slew rate, V/us | 8.04 | 7.16 | 8.46 |
+| slow tail, share of the step (ppm) / time constant (ns) | 300 / 958 | 304 / 957 | 280 / 957 |
+| settling error at 440 ns, model / transistors, mV | 0.0758 / 0.0744 | 0.0768 / 0.0754 | 0.0708 / 0.0704 |
+| SNDR, four seeds, dB | 79.26 to 79.97 | 79.25 to 80.97 | FAST_HOT_SNDR |
+
+The planted fault load_length, run on a patched copy of the tree of commit 2bc9a2a (`signoff sim signoff/modulator.toml model --corner tt,slow_cold,fast_hot -j 1`), reads 72.52 to 73.86 dB at tt, 73.01 to 74.39 dB at slow_cold and 71.97 to 73.04 dB at fast_hot, so it still misses the 72 dB row at fast_hot.
+
 SNDR is measured by `measure/sndr.py` from exactly 65536 bitstream samples (bit 1 at +0.5 V, bit 0 at -0.5 V) with a Hann window. The 1 kHz tone on bin 64 and two bins either side are the signal, and every other bin from 20 Hz to 4 kHz (bins 2 to 256), harmonics included, is noise and distortion. The measurement fails on a record of the wrong length, a tone off a bin, a level more than 1 dB from the expected one or a phase more than 90 degrees away, so a swapped bit polarity or a scale error can never produce a figure. Its pytest cases are in tests/test_sndr.py.
 
 `make sweep-amplitude` runs the model bench at the three corners and then the model from -100 to 0 dBFS with each corner's parameters. `make sweep-offset` moves the comparator offset over plus and minus three times 8.02 mV, the largest sigma of the comparator's mismatch runs (fast_hot, schematic, CI run of commit 5d6e70e). Both write their results, failures included, in doc/sweeps/, with the command in each file's first line. The recorded sweeps come from the model bench on the tree of commit 5d6e70e, and the datasheet (doc/datasheet.md) plots them.
@@ -206,6 +218,8 @@ The recorded tt trajectory is kept in tests/cases/trajectory/tt.json (generated 
 | 150 mV of comparator offset | 0.096 / 0.153 | 0.251 / 0.426 | met, a listed miss |
 
 The comparator offset passes because the model replays the transistors' own bits, so its comparator never decides. Its test stands as an expected failure with that reason. The density comparison does not see it either: run on its own from the same state, each of the four broken models reads a density difference of 0.0039 (one bit in 256), against 0 for the unchanged model.
+
+One attempt was made to shorten the whole-modulator run, which took 49 minutes for its transient at tt with the machine shared. The step cap was raised from the 10 ns print step to 25 ns (`tran 10n 291.30u 0 25n`) on a scratch copy of the tree of commit 2bc9a2a at tt. After 34 CPU minutes it held as many saved points as the unchanged deck running beside it (411 and 412 MB), so the step is set by the switching edges and the solver's tolerance rather than by the cap. The run was stopped without figures, and the deck keeps its 10 ns step.
 
 ## Decimator
 
