@@ -175,7 +175,9 @@ The block figures that changed, from `signoff sim signoff/modulator.toml model -
 | differential slew rate, V/us | 8.04 | 7.16 | 8.46 |
 | slow tail, share of the step (ppm) / time constant (ns) | 300 / 958 | 304 / 957 | 280 / 957 |
 | settling error at 440 ns, model / transistors, mV | 0.0758 / 0.0744 | 0.0768 / 0.0754 | 0.0708 / 0.0704 |
-| SNDR, four seeds, dB | 79.26 to 79.97 | 79.25 to 80.97 | FAST_HOT_SNDR |
+| SNDR, four seeds, dB | 79.26 to 79.97 | 79.25 to 80.97 | 77.94 to 78.64 |
+
+The 72 dB row holds at every corner. The 78 dB stretch is missed by one seed at fast_hot (77.94 dB), because the kit's low MIM corner there leaves Cs1 at 0.875 of nominal and raises its kT/C.
 
 The planted fault load_length, run on a patched copy of the tree of commit 2bc9a2a (`signoff sim signoff/modulator.toml model --corner tt,slow_cold,fast_hot -j 1`), reads 72.52 to 73.86 dB at tt, 73.01 to 74.39 dB at slow_cold and 71.97 to 73.04 dB at fast_hot, so it still misses the 72 dB row at fast_hot.
 
