@@ -170,7 +170,7 @@ model/loop.py is the behavioural model of the loop. Each cycle the comparator de
     v1[n+1] = p1 v1[n] + g1 (vin[n] + e1[n] - vref d[n])
     v2[n+1] = p2 v2[n] + g2 (v1[n] + e2[n] - vref d[n])
 
-The pole p and gain g of each integrator follow from the op-amp's DC gain A and the coefficient Cs/Ci = 0.5, as p = (1 + 1/A) / (1 + (1 + Cs/Ci)/A). Each step slews at the measured rate of its direction until the remaining error is SR tau, then settles with tau = 1 / (2 pi fu) until the end of the integration window, and is clipped at 0.8 V differential (the output range row). The noise e at each integrator's input holds the sampled kT/C (4 kT / Cs), the op-amp's white density folded over pi/2 fu, and its flicker as a seeded 1/f sequence. Capacitor mismatch draws each capacitor with a sigma of 1 %, the ratio accuracy better than 1 % that matching techniques give according to the thesis on low-voltage class-AB stages and a band-pass sigma-delta modulator (translated title), chapter 4, section 4.3.2. It is a cited figure, because the kit's MIM has no local mismatch. Noise and mismatch use numpy's seeded generator.
+The pole p and gain g of each integrator follow from the op-amp's DC gain A and the coefficient Cs/Ci, as p = (1 + 1/A) / (1 + (1 + Cs/Ci)/A). Each step slews at the differential slew rate until the remaining error is SR tau, then settles with tau = 1 / (2 pi fu) until the end of the integration window, and is clipped at 0.8 V differential (the output range row). A small share of every step settles with the slow tail's own time constant from the start of the window, and what is left of it at the window's end is missing from the step. The noise e at each integrator's input holds the sampled kT/C (4 kT / Cs), the op-amp's white density folded over pi/2 fu, and its flicker as a seeded 1/f sequence. Capacitor mismatch draws each capacitor with a sigma of 1 %, the ratio accuracy better than 1 % that matching techniques give according to the thesis on low-voltage class-AB stages and a band-pass sigma-delta modulator (translated title), chapter 4, section 4.3.2. It is a cited figure, because the kit's MIM has no local mismatch. Noise and mismatch use numpy's seeded generator.
 
 The model bench (`benches/model.py`, a command bench) simulates its blocks at the corner through signoff's header and netlist, with the extracted amp and bootswitch:
 
@@ -178,11 +178,27 @@ The model bench (`benches/model.py`, a command bench) simulates its blocks at th
 |---|---|---|
 | first integrator in p2 | benches/int1_p2.sp | DC gain, loop fu, op-amp noise density (white floor and flicker) |
 | second integrator in p2 | benches/int2_p2.sp | DC gain, loop fu |
-| first integrator, full-scale steps | benches/model_slew.sp | slew rate of each direction, taken for both integrators |
+| first integrator, full-scale steps | benches/model_slew.sp | single-ended slew rate of each output |
+| first integrator, 0.4 V step in a stretched phase | benches/settling.sp | slow tail, share and time constant |
 | comparator ramp | benches/comparator.sp | offset and hysteresis |
 | phases | benches/phases.sp | integration window, p2d rising to p2 falling |
+| one MIM unit of each integrator under a 1 V/us ramp | benches/model_caps.sp | Cs1, Ci1, Cs2 and Ci2 at the corner |
 
-The second integrator takes the first one's slew rate, because its op-amp is the same cell with a lighter load. The bench then runs the model at the corner's temperature with a 1 kHz tone at -6 dBFS over 1024 + 65536 cycles for four seeds, and prints each SNDR and the ones density at 0.2 V. Nothing is read from another bench, and the bench runs without mismatch, so its comparator offset is the systematic one.
+The slew bench reads each output on its own, so the differential rate of a step in either direction is the sum of the two outputs' rates. The slow tail is fitted to the settling deck's step as a straight line through the log of the residual from 300 ns to 3 us after p2d rises, the residual being taken against the output 5 us into the stretched phase. The fit gives the tail's share of the step at the start of the window and its time constant. The bench prints the model's own error 440 ns into a 0.4 V step as model_settling_mv, which is the settling row's measurement made on the model. Cs is four MIM units and Ci eight, so the capacitor deck scales one unit's charging current by the count. The second integrator takes the first one's slew rates and tail, because its op-amp is the same cell with a lighter load. The bench then runs the model at the corner's temperature with a 1 kHz tone at -6 dBFS over 1024 + 65536 cycles for four seeds, and prints each SNDR and the ones density at 0.2 V. Nothing is read from another bench, and the bench runs without mismatch, so its comparator offset is the systematic one.
+
+The block figures that changed, from `signoff sim signoff/modulator.toml model --corner tt,slow_cold,fast_hot -j 1` on the tree of commit 35015fd (extracted amp and bootswitch, the fast_hot block figures from the modulator bench's run of the same decks). The transistors' settling error is the settling deck's, run as a block.
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Cs1 / Cs2, fF (capacitor deck) | 999.9 / 250.0 | 1134.0 / 288.3 | 874.9 / 215.0 |
+| differential slew rate, V/us | 8.04 | 7.16 | 8.46 |
+| slow tail, share of the step (ppm) / time constant (ns) | 300 / 958 | 304 / 957 | 280 / 957 |
+| settling error at 440 ns, model / transistors, mV | 0.0758 / 0.0744 | 0.0768 / 0.0754 | 0.0708 / 0.0704 |
+| SNDR, four seeds, dB | 79.26 to 79.97 | 79.25 to 80.97 | 77.94 to 78.64 |
+
+The 72 dB row holds at every corner. The 78 dB stretch is missed by one seed at fast_hot (77.94 dB), because the kit's low MIM corner there leaves Cs1 at 0.875 of nominal and raises its kT/C.
+
+The planted fault load_length, run on a patched copy of the tree of commit 2bc9a2a (`signoff sim signoff/modulator.toml model --corner tt,slow_cold,fast_hot -j 1`), reads 72.52 to 73.86 dB at tt, 73.01 to 74.39 dB at slow_cold and 71.97 to 73.04 dB at fast_hot, so it still misses the 72 dB row at fast_hot.
 
 SNDR is measured by `measure/sndr.py` from exactly 65536 bitstream samples (bit 1 at +0.5 V, bit 0 at -0.5 V) with a Hann window. The 1 kHz tone on bin 64 and two bins either side are the signal, and every other bin from 20 Hz to 4 kHz (bins 2 to 256), harmonics included, is noise and distortion. The measurement fails on a record of the wrong length, a tone off a bin, a level more than 1 dB from the expected one or a phase more than 90 degrees away, so a swapped bit polarity or a scale error can never produce a figure. Its pytest cases are in tests/test_sndr.py.
 
@@ -190,7 +206,51 @@ SNDR is measured by `measure/sndr.py` from exactly 65536 bitstream samples (bit 
 
 ## Agreement
 
-The agreement bench (`benches/agreement.py`) runs the same block decks as the model bench, then the whole modulator on transistors at 0.2 V (benches/agreement.sp, the modulator deck that also writes both integrators' outputs). It reads the integrator outputs 5 ns before the clock edge that starts cycle 32, the first counted cycle, and starts the model from them and from the bit of cycle 31. Both then run the same 256 cycles, and the bench prints the difference of their ones densities. The transistor transient has no device noise and its MIM capacitors no local mismatch, so the model runs here without noise or capacitor mismatch. In a tt run (`signoff sim` on the tree of commit c8d3d66, extracted amp and bootswitch, counted from cycle 64) the first 36 bits of the two agreed bit for bit. A fit of the transistor run's integrator steps gave 0.9994 and 0.9989 of the model's gains, with offsets of -0.02 and -0.1 mV.
+The modulator bench (`benches/modulator.py`, a command bench) runs the model's block decks at the corner and then the whole modulator once on transistors at 0.2 V (benches/modulator.sp), which writes the bit and both integrators' outputs. Density and power are read as before, the density from the bit over 256 cycles from cycle 32 and the power from the supply, reference and bias currents averaged over the same cycles. Both integrators' differential outputs are read 5 ns before each clock edge from cycle 32 to cycle 288. The transistor transient has no device noise and its MIM capacitors no local mismatch, so the model runs without noise or capacitor mismatch in both comparisons below.
+
+- Density: the model starts from the outputs of cycle 32 and the bit of cycle 31 and runs the 256 cycles on its own, and the bench prints the difference of the two ones densities (density_difference, the agreement row). With a DC input this figure is fixed by the first integrator's charge balance, so nearly any stable model meets it.
+- Trajectory: every cycle the model takes one step from the transistors' own outputs with the transistors' own bit, and the bench prints the RMS and the largest difference between the model's outputs and the transistors' at the next edge (traj_v1_rms_mv, traj_v1_max_mv, traj_v2_rms_mv, traj_v2_max_mv).
+
+The model is restarted every cycle because a free run on the transistors' bits integrates every small step error of the transistor integrators, and the second integrator integrates it again. On the tt run below a free run from cycle 32 ended 3.5 mV away on v1 and 230 mV away on v2, so that figure would measure the transistors' offset rather than the model.
+
+The trajectory bounds were set from the model's parameters and the bench's resolution before any run was compared, as the sum of four terms at the worst corner (slow_cold for tail and gain, fast_hot for the supply):
+
+| term | basis | v1, mV | v2, mV |
+|---|---|---|---|
+| slow tail | the model's residual of the largest step (0.35 V and 0.65 V), at the settling row's 0.0754 mV for 0.4 V, taken again in full | 0.066 | 0.123 |
+| finite gain | (0.8 V swing + largest step) / A at 82.35 and 82.31 dB, for parasitic capacitance on the virtual grounds that the model does not carry | 0.088 | 0.111 |
+| solver | reltol 1e-4 of both outputs at both samples, 2 reltol VDD at 1.6 V | 0.320 | 0.320 |
+| reference droop | (Cs1 + Cs2) x 0.5 V on each 10 nF reference, through Cs/Ci | 0.063 | 0.063 |
+| largest difference (row, rounded up) | sum | 0.54 | 0.62 |
+| RMS (row, rounded up) | the solver term as uniform (divided by the square root of 3), the others in full | 0.41 | 0.49 |
+
+The states are read where the output moves only with the slow tail, well under 1 uV in the 10 ns of the time-step cap, and kT/C is left out of both runs, so neither adds a term.
+
+In the tt run (`signoff sim signoff/modulator.toml modulator --corner tt` on the tree of commit 2bc9a2a, extracted amp and bootswitch) the transistors read 0.096 and 0.153 mV on v1 and 0.251 and 0.426 mV on v2 (RMS and largest). A straight-line fit of each cycle's difference against its step shows steps 0.038 % (v1) and 0.095 % (v2) shorter than the model's, with offsets of -0.013 and -0.095 mV a step, which none of the four terms covers. These are the charge injection and parasitic capacitance that the model leaves out, and on v2 they take about two thirds of the bound.
+
+At every corner the modulator bench reads as follows (`signoff sim signoff/modulator.toml modulator` at one corner a run, on the tree of commit 2bc9a2a for tt and e3d91f0 for slow_cold and fast_hot, whose bench code is the same; extracted amp and bootswitch). Density and power equal the figures read before the bench was merged.
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| ones density | 0.6992 | 0.6992 | 0.6992 |
+| power, uW | 237.57 | 213.19 | 263.37 |
+| density difference, model and transistors | 0 | 0.0039 | 0.0039 |
+| v1 difference, RMS / largest, mV | 0.096 / 0.153 | 0.118 / 0.180 | 0.118 / 0.202 |
+| v2 difference, RMS / largest, mV | 0.251 / 0.426 | 0.306 / 0.480 | 0.276 / 0.515 |
+
+The recorded tt trajectory is kept in tests/cases/trajectory/tt.json (generated by tests/cases/make_trajectory.py, `make trajectory-case`), and tests/test_model.py replays it through the model with one fault each, against the rows' bounds read from signoff/modulator.toml:
+
+| model with | v1 RMS / largest, mV | v2 RMS / largest, mV | rows |
+|---|---|---|---|
+| no change | 0.096 / 0.153 | 0.251 / 0.426 | met |
+| 30 dB of gain in both integrators | 9.21 / 19.1 | 6.89 / 15.9 | all four missed |
+| fu of 0.5 MHz in both integrators | 50.6 / 77.2 | 39.5 / 79.6 | all four missed |
+| int2's coefficient times 0.3 | 0.096 / 0.153 | 126 / 252 | both v2 rows missed |
+| 150 mV of comparator offset | 0.096 / 0.153 | 0.251 / 0.426 | met, a listed miss |
+
+The comparator offset passes because the model replays the transistors' own bits, so its comparator never decides. Its test stands as an expected failure with that reason. The density comparison does not see it either: run on its own from the same state, each of the four broken models reads a density difference of 0.0039 (one bit in 256), against 0 for the unchanged model.
+
+One attempt was made to shorten the whole-modulator run, which took 49 minutes for its transient at tt with the machine shared. The step cap was raised from the 10 ns print step to 25 ns (`tran 10n 291.30u 0 25n`) on a scratch copy of the tree of commit 2bc9a2a at tt. After 34 CPU minutes it held as many saved points as the unchanged deck running beside it (411 and 412 MB), so the step is set by the switching edges and the solver's tolerance rather than by the cap. The run was stopped without figures, and the deck keeps its 10 ns step.
 
 ## Decimator
 

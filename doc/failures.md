@@ -55,6 +55,7 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Output range set by recovery from the rail.** The high edge of outn and the low edge of outp were read on the staircase just after it left the rail, where the CMFB was still pulling the common mode back by a fraction of a millivolt a cycle. That moved each side's steps by more than 0.35 % of 50 mV, so outn's high edge read 1.107 V, 1.138 V after the staircase was lengthened and 1.118 V after the tail change, while outp's low edge read 0.31 V at tt where outn's read 0.10 V. The bench now runs a third staircase back across the whole range, and every edge is walked outward from the common mode on a staircase that started at the other rail. An edge that the staircase never passes reads as no range.
 - **Noise split at the loop probe.** The noise bench read the op-amp's density referred to the loop probe, took its floor below fu times a single pole as the white term and the rest of the band as flicker. The density rises above fu, where the output stage, the battery and the CMFB add to the first stage, so the white term read low, and every current into a virtual ground was counted as a voltage. The budget also divided the pair's noise by its gate capacitance against the network's, which read the flicker about 1.15 times high. The deck now writes each generator across Cs1 and at the outputs, a class file names the term of each instance path, and the post script folds the sampled terms at fs and takes currents on a virtual ground as charge per cycle. The drawn amp reads 17.21, 16.87 and 17.50 uV at tt, slow_cold and fast_hot, against 17.27, 16.71 and 20.15 before (`signoff sim signoff/modulator.toml noise --corner tt,slow_cold,fast_hot -j 2` on commit f9c2208, extracted amp).
 - **Noise sweep too short for the network.** The sweep across Cs1 first ended at 1 GHz, where the p2 switches' density had not fallen far enough: carried on as f^-2 it left 17.5 % of the network figure beyond the sweep, and the post script refused the run (tt, 3 x 16 um Miller units on a scratch tree). The sweep now ends at 10 GHz.
+- **Decision source up before the supply.** The settling deck's qb source started at VDD while the supply was still at 0 V, which forward biases the DAC driver's junctions at power-up. qb is now the supply's ramp less the q pulses, so it starts at 0 V. The settling figure moved from 0.075 to 0.074 mV at tt (block run of the modulator bench, extracted amp).
 
 ## Sign-off configuration
 
@@ -66,6 +67,9 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **A negative density passed the noise code.** Squaring hid the sign. The sign is checked before squaring.
 - **Half-period clock error invisible.** A bit read only at mid-cycle holds across the edge, so a falling edge taken for a rising one went unseen. Each bit is now also read at a quarter and three quarters of its cycle and must not change.
 - **Reference noise referred through the op-amp's noise gain.** The noise deck took the 100 Ohm reference resistors as part of the op-amp's density, so .noise referred them with (Ci + Cs + Cp)/Ci = 1.75, where the reference reaches the output with Cs/Ci = 0.5. They are now read from their own generators across Cs1 and reach the input 1:1: 0.127 uV at every corner.
+- **Model slew without effect.** The model took the slew bench's single-ended rates as differential ones and settled with one pole alone, so a 0.4 V step left 1.6e-10 V at 440 ns where the transistors leave 0.075 mV. A differential step now moves at the sum of the two outputs' rates, and a slow tail fitted to the settling deck's step (about 300 ppm of the step with a time constant near 1 us) is added to every step.
+- **Model capacitors at nominal.** The model took 1 pF and 0.25 pF at every corner, while the kit's low MIM corner makes them smaller at fast_hot. The capacitors now come from a deck that measures one unit of each integrator in the netlist of the corner, which reads 874.9 and 215.0 fF there, 0.875 and 0.860 of nominal (`signoff sim signoff/modulator.toml modulator --corner fast_hot`, extracted amp).
+- **Agreement that cannot fail.** With a DC input the ones density over 256 cycles is fixed by the first integrator's charge balance, so models with 30 dB of gain, 0.5 MHz of fu, a third of int2's coefficient or 150 mV of comparator offset all agreed within 0.008. The model is now also stepped from the transistors' own outputs with their own bits, and both integrators' outputs are compared cycle by cycle.
 
 ## Layout
 
