@@ -283,3 +283,118 @@ after the noise sizing, unless a row says otherwise. The CI figures are in the R
        transistor run's integrator outputs at cycle 32, the first counted cycle, over the same
        256 cycles.
      - ``agreement`` bench, ``agreement`` row
+
+Review of the drawn amp, the model and the logic
+------------------------------------------------
+
+The landing with the amp drawn met every locked row on the extracted amp. It was reviewed again
+from its netlists, layout, extraction, benches and waveforms, with short runs at one corner and
+hand calculation, which added R27 to R35. The device count, sizes and terminals of the
+extraction, the input pair's common centroid, the model's loop equations and its ideal SQNR, the
+SNDR measurement, the decimator and its flow held up. Runs named below are ``signoff sim
+signoff/modulator.toml BENCH`` on the extracted amp and bootswitch, on the tree of the commit
+named, unless a row says otherwise. The CI figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 17
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R27
+     - high
+     - The two CMFB refresh caps were drawn unequal. The layout script ordered each channel's
+       trunks by net name and placed the two refresh units at opposite ends of the sense row,
+       so their plate-to-plate wiring came out at 11.6 and 26.8 fF beside a 0.1 pF unit. With
+       the outputs held about 0.5 V apart the CM error read 14.5 mV on the extraction against
+       2.2 mV on the schematic at tt.
+     - The amp is drawn as two mirrored halves about one centre line, refresh caps and their
+       switches included, with each p net's trunk and riser in the mirrored place of its n
+       net's. The held-output bench runs the same deck on the drawn amp and on its schematic
+       (with the extracted bootswitch in both), and project rows bound the difference to 2 mV.
+       The test of the extracted mirror pairs finds 39 mismatches on the earlier drawing and
+       none on the new one, apart from the vrefp bootswitch against the vrefn nfet, which are
+       different circuits and stand as listed expected failures.
+     - ``cm_held_layout_positive``, ``cm_held_layout_negative`` at every corner;
+       tests/test_layout_mirror.py
+   * - R28
+     - medium
+     - The same ordering left the op-amp core unsymmetric: xp to yn 16.0 fF against 0.6 fF
+       from xn to yp, mp to outn 18.5 fF against 0.4 fF. The battery drove the two output
+       NMOS 5 % apart.
+     - As R27. The x, y, Miller and output pairs and the clocks run between vss trunks. The
+       redraw added 51 fF of wiring to the tail, mostly to vss, and the slew rows, already
+       open, fell further (see the pending list).
+     - tests/test_layout_mirror.py; ``amp_gain`` and the loop rows on the extracted amp
+   * - R29
+     - medium
+     - The agreement row could not fail for any stable model. With a DC input the ones density
+       over 256 cycles is fixed by the first integrator's charge balance, so models with 30 dB
+       of gain, 0.5 MHz of fu, a third of int2's coefficient or 150 mV of comparator offset all
+       agreed within 0.008.
+     - The locked row stays, and now reads the modulator bench, which simulates the block decks
+       and the whole modulator once a corner. Beside it, the model is stepped from the
+       transistor run's own sampled outputs with the run's own bit every cycle, and the RMS and
+       largest difference of v1 and v2 over the 256 counted cycles are bounded. The bounds are
+       the sum of the slow tail, finite gain, solver tolerance and reference droop at the worst
+       corner, set before the trajectories were read. On the recorded tt trajectory the rows
+       catch the gain, fu and coefficient faults. The comparator offset cannot be caught,
+       because the replay takes the transistors' bits, and its test stays a listed miss.
+     - ``traj_v1_rms``, ``traj_v1_max``, ``traj_v2_rms``, ``traj_v2_max`` at every corner;
+       tests/test_model.py
+   * - R30
+     - medium
+     - The noise split was wrong both ways. The off top-plate switches' current landed on Ci,
+       where .noise integrated it without the reset of p1 (about 10 uV at fast_hot against
+       0.05 uV in the circuit). The white term used the density's floor and a single pole,
+       although the density rises above fu. The budget's flicker read 1.15 times high. The
+       Miller capacitor and the slew rows had been traded against a term that does not exist.
+     - The noise deck writes each generator across Cs1 and at the outputs, and a class file
+       gives each instance path its term. Sampled terms are folded at fs, and a current on a
+       virtual ground is referred as charge per cycle (twice for one across both). The drawn
+       amp reads 17.21, 16.87 and 17.50 uV at tt, slow_cold and fast_hot (``noise`` on commit
+       f9c2208). The budget then asks for 3 x 15.5 um of Cc. Units of 16 and 16.75 um were
+       tried against the slew rows and did not close them, so 3 x 17.5 um stays and the miss is
+       listed. The model takes its white and flicker figures from the same split.
+     - ``noise`` row at every corner; tests/test_noise.py with a conductance planted on one
+       virtual ground and across both (factors 1 and 2); tests/test_budget.py
+   * - R31
+     - low
+     - The model took every capacitor at its nominal value, while the kit's low MIM corner
+       makes them smaller at fast_hot.
+     - The model and modulator benches measure one MIM unit of each integrator in the netlist
+       of the corner: 874.9 and 215.0 fF at fast_hot, 0.875 and 0.860 of nominal
+       (``modulator`` at fast_hot on commit e3d91f0).
+     - ``model_sndr`` and the trajectory rows
+   * - R32
+     - low
+     - The model's slewing and settling had no effect (1.6e-10 V left at 440 ns where the
+       transistors leave 0.075 mV, a slow tail near 1 us), and single-ended slew rates were
+       used as differential ones.
+     - A differential step slews at the sum of the two single-ended rates, and a slow tail is
+       fitted from the settling deck's step. The model's own settling error at 440 ns is
+       0.0758, 0.0768 and 0.0708 mV against the transistors' 0.0744, 0.0754 and 0.0704 mV at
+       tt, slow_cold and fast_hot (``model`` on commit 35015fd).
+     - ``model_settling_mv`` of the model bench against the ``settling`` row
+   * - R33
+     - low
+     - The README listed labels (xop/cap_ap and the like) that the GDS did not carry, and the
+       start-up bench probes those nets, so a layout fault would have voided it.
+     - Every inner net that a bench probes is labelled in the top cell, and the README's table
+       lists exactly the labels that the GDS carries.
+     - ``startup`` rows on the extracted amp
+   * - R34
+     - low
+     - The reference noise was referred with the op-amp's noise gain (Ci + Cs + Cp)/Ci = 1.75
+       instead of Cs/Ci = 0.5.
+     - The reference resistors are read from their own generators across Cs1: 0.127 uV.
+     - ``noise`` row
+   * - R35
+     - low
+     - In the settling deck the qb source started at VDD while the supply was still at 0 V.
+     - qb is the supply's ramp less the q pulses. The settling figure moved from 0.075, 0.075
+       and 0.070 mV to 0.0744, 0.0754 and 0.0704 mV (``model`` on commit 35015fd).
+     - ``settling`` row

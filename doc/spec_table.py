@@ -17,9 +17,23 @@ SOURCE = {
     "tone": "extracted amp and bootswitch", "zero_input": "extracted amp and bootswitch",
     "switch": "extracted bootswitch", "comparator": "schematic", "phases": "schematic",
     "dac_driver": "schematic", "model": "model, block runs on the extracted amp",
-    "agreement": "model against extracted amp and bootswitch", "decimator": "RTL in Icarus",
-    "flow": "sky130hd flow",
+    "decimator": "RTL in Icarus", "flow": "sky130hd flow",
 }
+
+# Figures of one bench that compare two kinds of run
+FIGURE_SOURCE = {
+    "modulator.density_difference": "model against extracted amp and bootswitch",
+    "modulator.traj_": "model against extracted amp and bootswitch",
+    "cm_held.layout_difference_": "extracted amp against its schematic",
+}
+
+
+def source(figure):
+    for prefix, text in FIGURE_SOURCE.items():
+        if figure.startswith(prefix):
+            return text
+    bench = figure.split(".")[0]
+    return SOURCE.get(bench, bench)
 
 
 def rows_of(config):
@@ -65,13 +79,12 @@ def table(config, values_path):
     lines = ["| row | limit | unit | tt | slow_cold | fast_hot | source |",
              "|---|---|---|---|---|---|---|"]
     for row in rows_of(config):
-        bench = row["figure"].split(".")[0]
         figures = [figure_text(values.get((row["name"], corner), [])) for corner in CORNERS]
         if not any(figures):
             figures = ["not run"] + [""] * (len(CORNERS) - 1)
         samples = f", {row['samples']} seeds a corner" if row.get("samples") and "seeds" not in row["about"] else ""
         lines.append(f"| {row['about']}{samples} | {limit(row)} | {row.get('unit', '')} | "
-                     + " | ".join(figures) + f" | {SOURCE.get(bench, bench)} |")
+                     + " | ".join(figures) + f" | {source(row['figure'])} |")
     return "\n".join(lines)
 
 

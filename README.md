@@ -213,7 +213,7 @@ The modulator bench (`benches/modulator.py`, a command bench) runs the model's b
 
 The model is restarted every cycle because a free run on the transistors' bits integrates every small step error of the transistor integrators, and the second integrator integrates it again. On the tt run below a free run from cycle 32 ended 3.5 mV away on v1 and 230 mV away on v2, so that figure would measure the transistors' offset rather than the model.
 
-The trajectory bounds were set from the model's parameters and the bench's resolution before any run was compared, as the sum of four terms at the worst corner (slow_cold for tail and gain, fast_hot for the supply):
+The trajectory bounds are set from the model's parameters and the bench's resolution, not from the compared trajectories, as the sum of four terms at the worst corner (slow_cold for tail and gain, fast_hot for the supply). The rule was written before any run was compared. Its gain term takes the slow_cold block run's gain, which was read after the tt trajectory and before the other two, and moved the v2 RMS bound from 0.48 to 0.49 mV.
 
 | term | basis | v1, mV | v2, mV |
 |---|---|---|---|
@@ -324,7 +324,7 @@ The project needs ngspice, Magic, netgen, KLayout with its Python module (klayou
 Two commands do the set-up work:
 
 ```
-make modulator      # the whole modulator at the typical corner: density and power at 0.2 V DC
+make modulator      # the whole modulator at the typical corner: density, power, agreement and trajectory at 0.2 V DC
 make test           # the measurement, model and budget tests (pytest)
 ```
 
@@ -336,7 +336,7 @@ make test           # the measurement, model and budget tests (pytest)
 |---|---|
 | cells/ | the transistor-level cells and the levels above them |
 | layout/ | the klayout.db script of the amp and bootswitch, and the layout plot |
-| benches/ | ngspice decks, their post scripts, the model and agreement benches, and the decimator's cocotb bench and reset test |
+| benches/ | ngspice decks, their post scripts, the model and whole-modulator command benches, and the decimator's cocotb bench and reset test |
 | measure/ | density, tone, noise and SNDR measurements used by the benches |
 | model/ | the behavioural model of the loop, its block runs and sweeps, the decimator's model, and the error budget |
 | rtl/ | the sinc3 decimator |
