@@ -82,4 +82,4 @@ Each entry is a failure met while the design was built, with its cause and its f
 - **Block decks voided on the extracted amp.** The first model bench run stopped at the loop deck's transient operating point, because the deck's ties named the amp's inner nets by their schematic paths (xamp.xop.yp), which the extracted amp does not have. signoff renames them in a plain deck, but the model bench writes its own decks. It now writes a drawn cell's inner nets by their extracted names (xamp.xop_yp), as signoff does.
 - **Refresh caps and op-amp nets drawn unequal.** The layout script ordered every channel's trunks by net name and drew the two CMFB refresh caps at the two ends of the sense row. Their plate-to-plate wiring came out at 11.6 and 26.8 fF, and the op-amp's halves differed too (xp to yn 16.0 fF against 0.6 fF from xn to yp, mp to outn 18.5 fF against 0.4 fF). With the outputs held apart the output CM error read 14.5 mV on the extraction against 2.2 mV on the schematic at tt. The amp is now drawn as two mirrored halves, with each p net's trunk and riser in the mirrored position of its n net's, and tests/test_layout_mirror.py compares every mirrored pair on the extraction. The old drawing fails it on 39 couplings. With the final drawing the held-output CM error reads 2.5 and 2.9 mV at tt, 4.3 and 4.5 mV at slow_cold and 1.5 and 1.9 mV at fast_hot on the extraction, against 2.2 and 2.2, 3.5 and 3.0, and 0.3 and 13.2 mV on the schematic (`signoff sim signoff/modulator.toml cm_held`, positive and negative). The schematic's 13.2 mV at fast_hot is its own, and it stayed at 13.3 mV in a scratch copy of that run whose input held the outputs 0.57 V apart instead of 0.61 V. The vrefp bootswitch and the vrefn nfet are the only parts with no mirror image, so their nets and the refresh caps' bottom plates stay listed as expected failures of that test.
 - **Sense riser beside the p2 riser.** In the first mirrored drawing every riser pair of both halves was placed in the order the nets were met, so the sense riser ran beside the p2 riser at each edge (3.25 fF from sense to p2, 0.53 fF before) and the refresh caps' top plates had a trunk beside p1. The held-output CM error rose to 21.9 and 22.3 mV at tt, against 2.2 mV on the schematic. The clock trunks now run between vss trunks, and the clock risers lie outside the vss riser, which leaves 0.39 fF from sense to p2 and 2.4 and 2.7 mV at tt (`signoff sim signoff/modulator.toml cm_held`, extracted amp).
-- **Slew lost to full-width trunks.** The first mirrored drawing placed every riser at the block edge, beyond the four bootswitch slots, so the tail, x and input trunks ran the full 236 um width between vss shields (tail 270 fF and xp 137 fF of wiring, against 196 and 123 fF before). The slew at tt fell to 3.59 and 3.36 V/us (`signoff sim signoff/modulator.toml slew --corner tt`, extracted amp), against 3.92 and 4.12 in the CI run. Each riser now sits just outside the rows it passes, and the Miller units are back in a row of their own above the output PMOS, which leaves 247 fF on tail and 124 fF on xp. The slew at tt is then 3.60 and 3.52 V/us (same command), still short of the earlier drawing's. The tail keeps 51 fF more than before, most of it to vss, and the inputs 10 to 13 fF more, and where the tail's share comes from has not been found.
+- **Slew lost to full-width trunks.** The first mirrored drawing placed every riser at the block edge, beyond the four bootswitch slots, so the tail, x and input trunks ran the full 236 um width between vss shields (tail 270 fF and xp 137 fF of wiring, against 196 and 123 fF before). The slew at tt fell to 3.59 and 3.36 V/us (`signoff sim signoff/modulator.toml slew --corner tt`, extracted amp), against 3.92 and 4.12 in the CI run. Each riser now sits just outside the rows it passes, and the Miller units are back in a row of their own above the output PMOS, which leaves 247 fF on tail and 124 fF on xp. The slew at tt is then 3.60 and 3.52 V/us (same command), still short of the earlier drawing's. The tail keeps 51 fF more than before, most of it to vss, and the inputs 10 to 13 fF more, and where the tail's share comes from has not been found. At slow_cold and fast_hot the same drawing reads 3.24 / 3.21 and 3.99 / 3.93 V/us, against 3.53 / 3.62 and 4.24 / 4.21 before (`signoff sim signoff/modulator.toml slew --corner slow_cold,fast_hot`, extracted amp). The slew rows were already open and stay listed with these figures.
