@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from measure import read_table
-from measure.noise import BAND, band_integral, model_noise, white_level
-from model.loop import FS, Integrator, Parameters, step_error
+from measure.noise import BAND, band_integral, white_level
+from model.loop import Integrator, Parameters, step_error
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -196,7 +196,7 @@ def block_parameters(folder, temp_c):
             + figure(slew_steps, "slew_neg_v_per_us", SLEW_DECK)) * 1e6
     window = figure(phases, "window_ns", PHASES_DECK) * 1e-9
     fu1 = figure(int1, "fu_mhz", INT1_DECK) * 1e6
-    white, flicker = model_noise(folder, fu1, FS)
+    white, flicker = opamp_noise(folder / "noise1.txt", fu1)
 
     # The second integrator takes the first one's tail, because it has no step bench of its own.
     share, tail_tau = slow_tail(folder / "step.txt", figure(settling, "t_window", SETTLING_DECK),
