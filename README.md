@@ -36,7 +36,24 @@ The comparator is clocked by strobe, a copy of p1 taken ahead of p1's delay chai
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 5d6e70e (`.ci/run`, which runs the tests and then `signoff run` on signoff/amp.toml and on signoff/modulator.toml). It exited 0 after 44.5 minutes: 210 tests passed and one is a listed expected failure, signoff/amp.toml gave SIGNOFF PASS, and signoff/modulator.toml gave SIGNOFF OPEN, with 66 of its 68 rows met, the two slew rows short and in `signoff/pending`, and its three planted faults caught. The amp and the bootswitch are drawn, so every bench simulates their extracted netlists (capacitance only), while bias, phases, comparator, dac_driver and the integrators' switched-capacitor networks are simulated from their schematics. The source column says which of the drawn cells a bench contains, and the model rows say that the SNDR is the behavioural model's. The noise figure is an estimate from .noise plus sampled kT/C, as the specification asks. A second CI run, on a clean clone of commit f09e091, which changes only documents, the datasheet's table generator, the recorded sweeps and the pending reasons, ended the same way in 43.6 minutes and gave the same figure in every row. The datasheet (doc/datasheet.md) lists every row with its full figure. Figures below that are named as from the CI run of f09e091 were read from that run's output alone.
+The CI run of this tree (commit 8780fb5, `.ci/run` on a clean clone with an empty HOME) had passed its 258 tests with 6 listed expected failures, given SIGNOFF PASS on signoff/amp.toml, and was still running the modulator's benches when these notes were last written, so its verdict is not recorded here. The figures it had printed by then, read from each bench's log (extracted amp and bootswitch, other cells from their schematics), are these:
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| op-amp DC gain, loaded by int1 (loop; also signoff/amp.toml) | at least 54 dB | 86.4 | 82.3 | 83.4 |
+| differential / CM phase margin, int1 in p2 (loop) | 60 / 45 deg | 83.3 / 63.2 | 87.8 / 65.8 | 78.5 / 60.2 |
+| loop unity-gain frequency, int1 in p2 (loop) | at least 5 MHz | 9.03 | 8.65 | 9.18 |
+| settling error of a 0.4 V step at 440 ns (settling) | at most 0.5 mV | 0.074 | 0.074 | 0.069 |
+| input-referred noise at 70 C, estimate by generator (noise) | at most 30 uVrms | 17.2 | 16.9 | 17.5 |
+| output-stage Iq over 15 uA, positive / negative (startup) | 0.75 to 1.25 | 0.968 / 0.972 | 0.927 / 0.930 | 1.010 / 1.012 |
+| output CM error at 150 us (startup) | at most 25 mV | 2.8 | 4.3 | 1.8 |
+| op-amp slew, steepest 5 ns chord, positive / negative (slew, project rows) | at least 4 V/us | 3.60 / 3.52 | 3.24 / 3.21 | 3.99 / 3.93 |
+| SNDR, 1 kHz at -6 dBFS, four seeds (model) | at least 72 dB (stretch 78) | 79.10 to 80.07 | 79.16 to 80.46 | 78.21 to 78.54 |
+| model settling error at 440 ns, against the settling row (model, no row) | within 2 times of the settling row | 0.075 | 0.076 | 0.070 |
+
+The held-output rows on the mirrored drawing read 2.54 / 2.85, 4.29 / 4.49 and 1.49 / 1.87 mV (positive / negative) at tt, slow_cold and fast_hot, against the schematic's 2.27 / 2.27, 3.66 / 3.42 and 1.51 / 1.49 mV, a difference of 0.27 / 0.58, 0.63 / 1.07 and 0.02 / 0.38 mV (`signoff sim signoff/modulator.toml cm_held --corner tt,slow_cold,fast_hot` on commit 148085e, whose amp and bench are those of 8780fb5). The whole-modulator figures at the three corners, on the earlier drawing, are under Agreement.
+
+The table below is the full set of rows from the CI run on a clean clone of commit 5d6e70e, before the mirrored drawing and the noise split by generator. It exited 0 after 44.5 minutes with SIGNOFF PASS on signoff/amp.toml and SIGNOFF OPEN on signoff/modulator.toml, the two slew rows short and listed.
 
 | row | limit | source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -81,31 +98,37 @@ The figures below come from the CI run on a clean clone of commit 5d6e70e (`.ci/
 | lower of d1 and d0, with q = qb and slow resolutions (dac_driver, project row) | at most 0.3 V | schematic | 0.000004 | 0.000015 | 0.000048 |
 | selected DAC line in the middle of p2d (dac_driver, project row) | at least 1.3 V | schematic | 1.50 | 1.40 | 1.60 |
 
-The amp's own configuration runs the same loop deck on the same extracted amp; its figures above come from `signoff sim signoff/amp.toml loop` at the three corners on the tree of commit 5d6e70e, and equal the modulator's loop row to the last printed digit.
+The amp's own configuration (signoff/amp.toml) runs the same loop deck on the same extracted amp, and in the CI run of commit 8780fb5 its gain row read 86.4, 82.3 and 83.4 dB at tt, slow_cold and fast_hot.
 
-The slew rows are missed at tt (positive side) and at slow_cold, and stand in `signoff/pending` with their three recorded attempts. The integrator's own settling, the figure that the slew budget serves, is met with a margin of six. The bootswitch's worst device voltage meets its 1.8 V row but not the plan's bound of VDD at any corner, and is listed too (Design failures, switches, comparator and phases).
+The slew rows are missed at every corner on the mirrored drawing and stand in `signoff/pending` with their recorded attempts. The redraw added about 51 fF of wiring to the tail, mostly to vss, and the slew fell by 6 to 15 % (Design failures, layout). The integrator's own settling, the figure that the slew budget serves, is met with a margin of six. The bootswitch's worst device voltage meets its 1.8 V row but not the plan's bound of VDD at any corner, and is listed too (Design failures, switches, comparator and phases).
+
+The held-output bench runs its deck twice a corner, on the drawn amp and on the amp's schematic with the same extracted bootswitch, and its project rows bound the difference of the two common-mode errors to 2 mV. Before the mirrored drawing that difference was 3.6 and 12.2 mV at tt (`signoff sim signoff/modulator.toml cm_held --corner tt` on commit 6907f67, extracted amp).
 
 The untrimmed input-referred offset comes from the start-up bench's mismatch runs: after 150 us the DAC alternates for 32 cycles, and the first integrator's drift is divided by 32 times Cs1/Ci1. The offset of the comparator is recorded for the model. The battery refresh is the share of the difference between Cb and Ca that the p1 of cycle 2 removes.
 
-| figure over 10 seeds (CI run) | tt | slow_cold | fast_hot |
+| figure over 10 seeds | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| untrimmed offset, mean / sigma, mV (startup, extracted amp) | -0.03 / 0.96 | -0.03 / 0.95 | -0.01 / 0.97 |
-| comparator offset, mean / sigma, mV (comparator, schematic) | -2.04 / 7.33 | -1.83 / 7.05 | -2.09 / 8.02 |
-| lowest battery refresh share, both sides (startup, extracted amp) | 0.9999 | 0.947 | 0.984 |
+| untrimmed offset, mean / sigma, mV (startup, extracted amp, CI run of 8780fb5) | -0.04 / 0.97 | -0.04 / 0.97 | -0.04 / 0.97 |
+| comparator offset, mean / sigma, mV (comparator, schematic, CI run of 5d6e70e) | -2.04 / 7.33 | -1.83 / 7.05 | -2.09 / 8.02 |
+| lowest battery refresh share, both sides (startup, extracted amp, CI run of 8780fb5) | 0.9999 | 0.9545 | 0.9997 |
 
 The kit's MIM has no local mismatch (its mim parameter is a global process one), so the mismatch runs move every capacitor together, and capacitor mismatch cannot come from them. The model draws it from a cited figure instead (see Model).
 
 Every mismatch row of the switch and logic cells holds over its 30 runs (10 fixed seeds at each corner, CI run, schematic except the bootswitch). The worst figures are a comparator hysteresis of -0.031 to 0.031 mV, a non-overlap of 5.42 ns, p1d and p2d delays of 2.21 to 4.62 ns, an integration window of 476.4 ns, a bit change 6.58 to 15.83 ns after clk, a switch settling of 19.05 ns with a worst device voltage of 1.624 V on the extracted bootswitch, and 0.92 mV where d1 and d0 could overlap.
 
-The noise estimate at 70 C splits as follows, in uVrms (`signoff sim signoff/modulator.toml noise --corner tt,slow_cold,fast_hot`, extracted amp with the 12-unit tail, commit aef011d). The error budget's figure for the drawn op-amp (`make budget`) stands in brackets.
+The noise estimate at 70 C splits as follows, in uVrms (noise bench of the CI run of commit 8780fb5, extracted amp). The error budget's figure for the drawn op-amp (`make budget`) stands in brackets. Each term's method is given under Noise estimate below.
 
 | term | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | kT/C of int1 | 12.2 (12.2) | 12.2 (12.2) | 12.2 (12.2) |
-| op-amp flicker, with the off top-plate switch | 9.2 (8.7) | 8.6 (8.2) | 13.6 (13.4) |
-| op-amp white, folded over fu | 8.0 (8.0) | 7.5 (7.5) | 8.5 (8.5) |
-| int2 | 1.3 (1.3) | 1.3 (1.3) | 1.4 (1.4) |
-| total | 17.3 (17.0) | 16.7 (16.5) | 20.1 (20.0) |
+| op-amp flicker | 7.6 (7.3) | 7.5 (7.3) | 7.6 (7.3) |
+| op-amp white, sampled across Cs1 | 9.4 (9.4) | 8.9 (8.9) | 9.9 (9.9) |
+| off top-plate switches, charge per cycle | 0.014 (0.014) | 0.004 (0.004) | 0.055 (0.055) |
+| reference | 0.13 | 0.13 | 0.13 |
+| int2 | 1.3 (1.3) | 1.3 (1.3) | 1.3 (1.3) |
+| total | 17.2 (17.1) | 16.9 (16.8) | 17.5 (17.4) |
+
+Before the split by generator the same bench printed 17.3, 16.7 and 20.1 uV (CI run of commit 5d6e70e), of which about 10 uV at fast_hot was the off top-plate switch integrated on Ci without the reset of p1.
 
 The loop decks hold one integrator in one phase after a start-up transient of their own over 30 clock cycles. Their .op agrees with the transient within 0.9 % on Iq and 0.12 mV on the output common mode (all four loop decks at the three corners, CI run of commit f09e091, extracted amp). The common-mode probe sits between the driven outputs and everything they drive, so every common-mode loop passes it once. The inner path through Ci, the virtual grounds and the pair's tail, read with the CMFB held open at its sense inputs, has 23 to 39 dB of positive loop gain, and the whole common-mode loop 73 to 84 dB (same run).
 
@@ -130,7 +153,7 @@ In .noise a current into a virtual ground integrates on Ci without the reset tha
 
 Across Cs1 the op-amp's density is flat in band and rises above fu, where the output stage, the battery and the CMFB add to the first stage. The sampled white term therefore reads 1.17 to 1.18 times the density's floor folded over pi/2 fu, the figure the bench printed before (9.43 against 7.96 uV at tt, 9.91 against 8.46 uV at fast_hot, noise bench on commit f9c2208 and in the CI run of commit 5d6e70e, extracted amp). The post script carries the density beyond the sweep on as f^-2 and fails where that tail exceeds 5 % of a folded term. With the sweep ending at 1 GHz the network figure left 17.5 % beyond it (tt, extracted amp with 3 x 16 um Miller units on a scratch tree), so the sweep runs to 10 GHz.
 
-The model bench still takes its white density and flicker from noise1.txt, the op-amp's density referred to its own input, which the deck writes as before. `measure.noise.model_noise` forms both from the split above, and is not used by the model yet.
+The model bench still takes its white density and flicker from noise1.txt, the op-amp's density referred to its own input, which the deck writes as before. `measure.noise.model_noise` forms both from the split above. The model does not use it yet, for the reason listed in `signoff/pending` (model_noise_split).
 
 The error budget (`make budget`) follows the same split. It evaluates the kit's BSIM4 flicker and channel noise of the pair and the loads, with no factor for the pair's gate capacitance, takes the off switches' current density as charge per cycle, and scales the first stage's white noise, folded over pi/2 fu, by its ratio to the noise bench's white term for the drawn op-amp (1.83, 1.80 and 1.81 in power at tt, slow_cold and fast_hot, commit f9c2208, extracted amp). That ratio is held when Cc moves, which errs high for a smaller Cc, since only the first stage's part grows with fu. Its flicker term agrees with the bench within 4 %. The budget reads the kit's BSIM4 noise parameters (NOIA to NOIC, EF, LINTNOI, RNOIA, RNOIB and the oxide and doping they need) from the tt, ss and ff sections of the combined models, together with each corner's length and MIM terms. The process corners change none of the noise parameters, so the corners differ mainly through fu and the MIM corner.
 
@@ -162,6 +185,8 @@ Seconds of each bench in the CI run on a clean clone of commit 5d6e70e, from eac
 | dac_driver (30 under mismatch) | 33 | 2 | 52 |
 | decimator | 1 | 4 | 4 |
 | planted faults (miller_unit, load_length, comb_short) | 3 | | 253 s of wall time |
+
+The CI run of commit 8780fb5 takes longer. The modulator and model benches each run the block decks at their corner, the settling deck among them for the model's slow tail (about 16 minutes a run with eight runs sharing the cores), and the whole-modulator, tone and zero-input transients on the mirrored drawing ran about 1.5 times as long as before (the tone run passed 48 minutes). The planted fault load_length runs the model bench at three corners. That run had taken 86 minutes without reaching its planted faults when these notes were last written, so it is at least 56 minutes over the 30-minute aim. One attempt to shorten the whole-modulator transient, a larger step cap, did not shorten it (see Agreement).
 
 ## Model
 
@@ -298,7 +323,7 @@ The amp is drawn as two mirrored halves about a vertical centre line, so that ea
 
 tests/test_layout_mirror.py reads the netlist that `signoff extract signoff/amp.toml amp` writes and compares the wiring capacitance of 16 mirrored pairs of nets, each pair's total and each coupling against its mirror, within 1 fF or 5 %, whichever is larger. It fails on a missing or unreadable netlist, so `make test` draws and extracts the amp first. The refresh caps' bottom plates and vrefp against vrefn differ by 1.2 to 2.3 fF, to p2 and vss, because of the two switches above, and stand as listed expected failures. Run on the extraction of the earlier drawing, whose trunks were ordered by net name, the same test finds 39 mismatches, among them the refresh caps' 11.6 against 26.8 fF.
 
-`signoff run signoff/amp.toml` finds no DRC error in KLayout's kit deck or in Magic's full rules, netgen matches both cells, the amp's gain row holds on its extracted netlist at every corner (86.4, 82.4 and 83.4 dB, CI run of commit f09e091), and its last line is SIGNOFF PASS. The drawn amp covers 32278 um2 and the bootswitch 1878 um2 (the same run's area figures). The planted fault tests/faults/pair_finger.patch wires one pair finger to the other input, and LVS catches it. Magic extracts the nulling resistors as sky130_fd_pr__res_high_po_1p41, the kit's wrapper of res_high_po at w = 1.41 um. In the amp's configuration the bias cell and the integrator's network are simulated from their schematics, as parts of the bench.
+`signoff run signoff/amp.toml` finds no DRC error in KLayout's kit deck or in Magic's full rules, netgen matches both cells, the amp's gain row holds on its extracted netlist at every corner (86.4, 82.3 and 83.4 dB, CI run of commit 8780fb5), and its last line is SIGNOFF PASS. The drawn amp covers 58164 um2 and the bootswitch 1878 um2 (the same run's area figures). The mirrored drawing with its vss shields and mirrored risers takes 1.8 times the area of the earlier one (32278 um2). The planted fault tests/faults/pair_finger.patch wires one pair finger to the other input, and LVS catches it. Magic extracts the nulling resistors as sky130_fd_pr__res_high_po_1p41, the kit's wrapper of res_high_po at w = 1.41 um. In the amp's configuration the bias cell and the integrator's network are simulated from their schematics, as parts of the bench.
 
 Benches probe the amp's inner nets by their schematic names, and the top cell carries a label on each of them. The extracted netlist names them with underscores.
 

@@ -2,7 +2,7 @@
 
 The IP converts a differential audio-band signal (20 Hz to 4 kHz) to a one-bit stream at 1.024 MHz and to 19-bit words at 16 kS/s. It is a fully differential, second-order, one-bit switched-capacitor delta-sigma modulator on SKY130 for a heart-and-lung-sound patch that runs from one 1.5 V cell. Both integrators use a two-stage Miller op-amp with a class-AB output stage, whose NMOS gate hangs below the PMOS gate on a floating battery capacitor. A switched capacitor refreshes the battery every cycle from a replica of the output stage, through plain nfet switches in weak or moderate inversion with no voltage doubler. A sinc3 filter decimates the stream by 64.
 
-The figures below come from the CI run on a clean clone of commit 5d6e70e, unless a caption names another run. The amp (op-amp, battery and CMFB) and the bootswitch are simulated from their extracted layouts, the other analog cells from their schematics, and the SNDR from the behavioural model, whose parameters come from block runs at the same corner.
+The table of rows comes from the CI run on a clean clone of commit 5d6e70e, before the amp was redrawn as two mirrored halves, and other figures name their run. The CI run of commit 8780fb5, with the mirrored drawing, had not finished when this sheet was last written, and the README gives the figures it had printed. The amp (op-amp, battery and CMFB) and the bootswitch are simulated from their extracted layouts, the other analog cells from their schematics, and the SNDR from the behavioural model, whose parameters come from block runs at the same corner.
 
 ## Block diagram
 
@@ -141,21 +141,21 @@ The model's spectrum at -6 dBFS and tt shows the second-order shaping above the 
 
 ![model spectrum](model_spectrum.png)
 
-The differential loop gain of the first integrator in its integration phase is read with Tian probes on the extracted amp, in the loop bench of the CI run of commit 5d6e70e.
+The differential loop gain of the first integrator in its integration phase is read with Tian probes on the extracted amp, in the loop bench of the CI run of commit 8780fb5 (mirrored drawing).
 
 ![loop gain](loop_gain.png)
 
-The amp's layout is drawn by layout/amp.py (32278 um2, with three bootswitches of 1878 um2 inside, as the CI run of commit f09e091 measured the drawn cells).
+The amp's layout is drawn by layout/amp.py as two mirrored halves (58164 um2, with three bootswitches of 1878 um2 inside, as the amp's sign-off in the CI run of commit 8780fb5 measured the drawn cells).
 
 ![amp layout](amp_layout.png)
 
 ## Power and figure of merit
 
-The modulator draws 237.6 uW at 1.5 V and tt, decimator excluded (modulator bench, extracted amp and bootswitch, CI run of commit 5d6e70e). With the model's worst SNDR at -6 dBFS over the corners and seeds, 78.2 dB at fast_hot (model bench, same run), the figure of merit SNDR + 10 log(bandwidth / power) is 78.2 + 10 log(4 kHz / 237.6 uW) = 150.5 dB.
+The modulator draws 237.6 uW at 1.5 V and tt, decimator excluded (modulator bench, extracted amp and bootswitch, CI run of commit 5d6e70e, before the mirrored drawing). With the model's worst SNDR at -6 dBFS over the corners and seeds on the mirrored drawing, 78.2 dB at fast_hot (model bench, CI run of commit 8780fb5), the figure of merit SNDR + 10 log(bandwidth / power) is 78.2 + 10 log(4 kHz / 237.6 uW) = 150.5 dB.
 
 ## Offset
 
-The offset is not trimmed. Over 10 mismatch seeds a corner the input-referred offset has a mean of -0.01 to -0.03 mV and a sigma of 0.95 to 0.97 mV (start-up bench, extracted amp, CI run of commit 5d6e70e). The comparator's own offset has a sigma of 7.0 to 8.0 mV (schematic, same run), which the loop suppresses: over plus and minus three sigma (24 mV) the model's SNDR at -6 dBFS moves by less than 1 dB (`make sweep-offset` on the tree of commit 5d6e70e, doc/sweeps/offset.csv).
+The offset is not trimmed. Over 10 mismatch seeds a corner the input-referred offset has a mean of -0.04 mV and a sigma of 0.97 mV at every corner (start-up bench, extracted amp, CI run of commit 8780fb5). The comparator's own offset has a sigma of 7.0 to 8.0 mV (schematic, CI run of commit 5d6e70e), which the loop suppresses: over plus and minus three sigma (24 mV) the model's SNDR at -6 dBFS moves by less than 1 dB (`make sweep-offset` on the tree of commit 5d6e70e, doc/sweeps/offset.csv).
 
 ## Decimator
 
@@ -173,7 +173,7 @@ The droop is listed and not corrected. In the flow bench of the CI run of commit
 
 ## Known limitations
 
-- The op-amp's slew reaches 3.53 to 3.92 V/us at tt and slow_cold, against a project row of 4 V/us. The first integrator's settling, which the slew serves, is met with a margin of six.
-- The worst device voltage of the bootswitch is 1.55, 1.53 and 1.62 V at tt, slow_cold and fast_hot, above VDD at each corner for a moment at each turn-on, but within the 1.8 V rating.
-- The noise estimate at fast_hot, 20.1 uV, is just over the error budget's 20 uV aim, although the model meets the 78 dB stretch there.
+- The op-amp's slew reaches 3.21 to 3.99 V/us over the corners on the mirrored drawing (slew bench, CI run of commit 8780fb5), against a project row of 4 V/us. The first integrator's settling, which the slew serves, is met with a margin of six.
+- The worst device voltage of the bootswitch is 1.55, 1.53 and 1.62 V (CI run of commit 5d6e70e; the bootswitch is unchanged) at tt, slow_cold and fast_hot, above VDD at each corner for a moment at each turn-on, but within the 1.8 V rating.
+- The model takes its op-amp noise from the noise deck's floor and the rest of the band, which at fast_hot counts the off top-plate switch as flicker, rather than from the split by generator that the noise row uses.
 - The chopped first integrator is not built.
