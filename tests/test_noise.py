@@ -13,7 +13,6 @@ from measure.noise import (band_integral, charge_band_power, class_of, estimate,
                            generators, in_band_gain, ktc_v2, model_noise, read_classes, read_raw, split)
 
 ROOT = Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "noise_known"
 KT70 = 1.380649e-23 * 343.15
 WHITE = 13e-9 ** 2              # V^2/Hz of the known case
 FLICKER = 9.25e-12              # V^2 of the known case's 1/f part, times Hz
@@ -23,6 +22,14 @@ FS = 1.024e6
 BAND_WIDTH = 3980.0
 
 SIZES = dict(cs1=1e-12, ci1=2e-12, cs2=0.25e-12, ci2=0.5e-12, fs=FS)
+
+
+@pytest.fixture(scope="session")
+def case(tmp_path_factory):
+    """The known noise run folder, written by tests/cases/make_noise_known.py."""
+    folder = tmp_path_factory.mktemp("cases") / "noise_known"
+    subprocess.run([sys.executable, str(ROOT / "tests" / "cases" / "make_noise_known.py"), str(folder)], check=True)
+    return folder
 
 
 def lowpass(level=WHITE):
@@ -226,13 +233,13 @@ def test_planted_network_samples_its_ktc(tmp_path):
 # ESTIMATE
 
 
-def known_runs(folder=CASE):
+def known_runs(folder):
     return dict(sampled=read_raw(folder / "sampled.raw"), output=read_raw(folder / "output.raw"),
                 classes=read_classes(folder / "classes.txt"))
 
 
-def test_estimate_of_known_case():
-    terms = estimate(**known_runs(), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
+def test_estimate_of_known_case(case):
+    terms = estimate(**known_runs(case), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
     white1 = WHITE * math.pi / 2 * POLE / 128
     flicker1 = FLICKER * math.log(200)
     gain = 0.5 / (2 * math.sin(math.pi * 4000 / FS))
@@ -248,25 +255,25 @@ def test_estimate_of_known_case():
     assert terms["network1"] == 0.0
 
 
-def test_bench_generators_stay_out_of_the_total():
-    terms = estimate(**known_runs(), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
+def test_bench_generators_stay_out_of_the_total(case):
+    terms = estimate(**known_runs(case), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
     counted = ("ktc1", "flicker1", "white1", "switch1", "reference", "int2")
     assert terms["input"] == pytest.approx(math.sqrt(sum(terms[name] ** 2 for name in counted)), rel=1e-12)
 
 
-def test_factor_of_two_in_cs1_moves_estimate():
-    base = estimate(**known_runs(), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
-    doubled = estimate(**known_runs(), fu1=9e6, fu2=6.5e6, temp_c=70.0, **(SIZES | dict(cs1=2e-12)))
+def test_factor_of_two_in_cs1_moves_estimate(case):
+    base = estimate(**known_runs(case), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
+    doubled = estimate(**known_runs(case), fu1=9e6, fu2=6.5e6, temp_c=70.0, **(SIZES | dict(cs1=2e-12)))
     assert doubled["ktc1"] == pytest.approx(base["ktc1"] / math.sqrt(2), rel=1e-9)
     # charge per cycle falls with Cs1, and Ci1 fixed keeps the current read at the outputs
     assert doubled["switch1"] == pytest.approx(base["switch1"] / 2, rel=1e-9)
     assert doubled["white1"] == pytest.approx(base["white1"], rel=1e-12)
 
 
-def test_class_with_no_place_in_the_estimate_fails(tmp_path):
+def test_class_with_no_place_in_the_estimate_fails(case, tmp_path):
     folder = tmp_path / "run"
-    shutil.copytree(CASE, folder)
-    (folder / "classes.txt").write_text((CASE / "classes.txt").read_text().replace("bench", "board"))
+    shutil.copytree(case, folder)
+    (folder / "classes.txt").write_text((case / "classes.txt").read_text().replace("bench", "board"))
     with pytest.raises(MeasureError, match="neither counted nor reported"):
         estimate(**known_runs(folder), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
 
@@ -279,15 +286,15 @@ def test_class_with_no_place_in_the_estimate_fails(tmp_path):
     dict(fs=-1.024e6),
     dict(temp_c=float("inf")),
 ])
-def test_bad_parameters_fail(change):
-    values = dict(**known_runs(), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES) | change
+def test_bad_parameters_fail(case, change):
+    values = dict(**known_runs(case), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES) | change
     with pytest.raises(MeasureError):
         estimate(**values)
 
 
-def test_model_parameters_reproduce_the_terms():
-    white, flicker = model_noise(CASE, fu1=9e6, fs=FS)
-    terms = estimate(**known_runs(), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
+def test_model_parameters_reproduce_the_terms(case):
+    white, flicker = model_noise(case, fu1=9e6, fs=FS)
+    terms = estimate(**known_runs(case), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
     assert math.sqrt(white * math.pi / 2 * 9e6 / 128) * 1e6 == pytest.approx(terms["white1"], rel=1e-9)
     assert math.sqrt(flicker * math.log(200)) * 1e6 == pytest.approx(terms["flicker1"], rel=1e-9)
 
@@ -296,8 +303,8 @@ def test_model_parameters_reproduce_the_terms():
 
 
 @pytest.mark.parametrize("damage", ["truncated", "nan", "complex", "no_values", "count"])
-def test_damaged_raw_file_fails(tmp_path, damage):
-    text = (CASE / "sampled.raw").read_text()
+def test_damaged_raw_file_fails(case, tmp_path, damage):
+    text = (case / "sampled.raw").read_text()
     if damage == "truncated":
         text = text[:len(text) // 2]
     elif damage == "nan":
@@ -352,28 +359,28 @@ def figures(output):
     return values
 
 
-def test_post_prints_known_case():
-    result = run_post(CASE)
+def test_post_prints_known_case(case):
+    result = run_post(case)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
     assert list(printed) == ["input_uvrms", "ktc1_uvrms", "flicker1_uvrms", "white1_uvrms", "switch1_uvrms",
                              "reference_uvrms", "int2_uvrms", "network1_uvrms", "bench1_uvrms"]
-    terms = estimate(**known_runs(), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
+    terms = estimate(**known_runs(case), fu1=9e6, fu2=6.5e6, temp_c=70.0, **SIZES)
     assert printed["input_uvrms"] == pytest.approx(terms["input"], abs=1e-4)
     assert printed["ktc1_uvrms"] == pytest.approx(12.168, rel=1e-3)
     assert printed["flicker1_uvrms"] == pytest.approx(7.0007, rel=0.01)
 
 
-def test_post_reads_temperature():
-    cold = figures(run_post(CASE, temp="0").stdout)
+def test_post_reads_temperature(case):
+    cold = figures(run_post(case, temp="0").stdout)
     assert cold["ktc1_uvrms"] == pytest.approx(12.168 * math.sqrt(273.15 / 343.15), rel=1e-3)
 
 
 @pytest.mark.parametrize("damage", ["no_sampled", "no_output", "no_classes", "no_params", "missing_name",
                                     "unclassed", "garbled", "few_points", "no_temp"])
-def test_post_fails_on_bad_run_folder(tmp_path, damage):
+def test_post_fails_on_bad_run_folder(case, tmp_path, damage):
     folder = tmp_path / "run"
-    shutil.copytree(CASE, folder)
+    shutil.copytree(case, folder)
     temp = "70"
     if damage == "no_sampled":
         (folder / "sampled.raw").unlink()

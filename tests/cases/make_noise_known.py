@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/noise_known/, a noise run folder in the layout of the first integrator's deck.
-Every file in that folder is made by this script. The densities are known in closed form."""
+"""Writes a noise run folder in the layout of the first integrator's deck into the folder given.
+The densities are known in closed form. The tests write it into a temporary folder; its
+rawfiles are not committed."""
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -69,9 +71,8 @@ def plot(frequency, generators):
     return vectors
 
 
-def main():
-    folder = Path(__file__).resolve().parent / "noise_known"
-    folder.mkdir(exist_ok=True)
+def main(folder):
+    folder.mkdir(parents=True, exist_ok=True)
     write(folder / "noise1.txt", GRID, np.sqrt(WHITE + FLICKER / GRID))
     write(folder / "noise2.txt", GRID, np.full(GRID.size, math.sqrt(WHITE)))
     (folder / "params.txt").write_text(PARAMS)
@@ -97,4 +98,6 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_noise_known.py FOLDER")
+    main(Path(sys.argv[1]))
