@@ -131,7 +131,7 @@ The CI run of commit c68a305 (`.ci/run` on a clean clone with an empty HOME), wh
 
 The amp's own configuration (signoff/amp.toml) runs the same loop deck on the same extracted amp, and in the same CI run its gain row read 86.4, 82.3 and 83.4 dB at tt, slow_cold and fast_hot.
 
-The slew rows are missed at every corner on the mirrored drawing and stand in `signoff/pending` with their recorded attempts. The redraw added about 51 fF of wiring to the tail, mostly to vss, and the slew fell by 6 to 15 % (Design failures, layout). The integrator's own settling, the figure that the slew budget serves, is met with a margin of six. The bootswitch's worst device voltage meets its 1.8 V row but not the plan's bound of VDD at any corner, and is listed too (Design failures, switches, comparator and phases).
+The slew rows are missed at every corner on the mirrored drawing and stand in `signoff/pending` with their recorded attempts. The redraw added about 51 fF of wiring to the tail, mostly to vss (extracted netlists of both drawings), and the slew fell by 6 to 15 % between the CI runs of commits 5d6e70e and c68a305 (Design failures, layout). The integrator's own settling, the figure that the slew budget serves, is met with a margin of six (0.074 mV at worst against 0.5 mV, same CI run, extracted amp). The bootswitch's worst device voltage meets its 1.8 V row but not the plan's bound of VDD at any corner, and is listed too (Design failures, switches, comparator and phases).
 
 The held-output bench runs its deck twice a corner, on the drawn amp and on the amp's schematic with the same extracted bootswitch, and its project rows bound the difference of the two common-mode errors to 2 mV. Before the mirrored drawing that difference was 3.6 and 12.2 mV at tt (`signoff sim signoff/modulator.toml cm_held --corner tt` on commit 6907f67, extracted amp).
 
@@ -184,7 +184,7 @@ In .noise a current into a virtual ground integrates on Ci without the reset tha
 
 Across Cs1 the op-amp's density is flat in band and rises above fu, where the output stage, the battery and the CMFB add to the first stage. The sampled white term therefore reads 1.17 to 1.18 times the density's floor folded over pi/2 fu, the figure the bench printed before (9.43 against 7.96 uV at tt, 9.91 against 8.46 uV at fast_hot, noise bench on commit f9c2208 and in the CI run of commit 5d6e70e, extracted amp). The post script carries the density beyond the sweep on as f^-2 and fails where that tail exceeds 5 % of a folded term. With the sweep ending at 1 GHz the network figure left 17.5 % beyond it (tt, extracted amp with 3 x 16 um Miller units on a scratch tree), so the sweep runs to 10 GHz.
 
-The model bench still takes its white density and flicker from noise1.txt, the op-amp's density referred to its own input, which the deck writes as before. `measure.noise.model_noise` forms both from the split above. The model does not use it yet, for the reason listed in `signoff/pending` (model_noise_split).
+The model bench still takes its white density and flicker from noise1.txt, the op-amp's density referred to its own input, which the deck writes as before. `measure.noise.model_noise` forms both from the split above. The model does not use it yet. At fast_hot noise1.txt counts the off top-plate switch (about 10 uV) as flicker and reads the white share low (6.5e-16 V^2/Hz and 3.5e-11 V^2 against 8.6e-16 and 1.1e-11 from the split, both read from the noise run folder of the CI run of commit c68a305, extracted amp), so the model errs towards more noise. The planted fault load_length fails the SNDR row by only 0.085 dB at fast_hot (71.915 dB in the CI run of commit c68a305), and the lower flicker would lift it above the row, so that fault must be made stronger before the model takes the split. No row fails on this, and it is not in `signoff/pending`.
 
 The error budget (`make budget`) follows the same split. It evaluates the kit's BSIM4 flicker and channel noise of the pair and the loads, with no factor for the pair's gate capacitance, takes the off switches' current density as charge per cycle, and scales the first stage's white noise, folded over pi/2 fu, by its ratio to the noise bench's white term for the drawn op-amp (1.83, 1.80 and 1.81 in power at tt, slow_cold and fast_hot, commit f9c2208, extracted amp). That ratio is held when Cc moves, which errs high for a smaller Cc, since only the first stage's part grows with fu. Its flicker term agrees with the bench within 4 %. The budget reads the kit's BSIM4 noise parameters (NOIA to NOIC, EF, LINTNOI, RNOIA, RNOIB and the oxide and doping they need) from the tt, ss and ff sections of the combined models, together with each corner's length and MIM terms. The process corners change none of the noise parameters, so the corners differ mainly through fu and the MIM corner.
 
@@ -269,7 +269,7 @@ The modulator bench (`benches/modulator.py`, a command bench) runs the model's b
 - Density: the model starts from the outputs of cycle 32 and the bit of cycle 31 and runs the 256 cycles on its own, and the bench prints the difference of the two ones densities (density_difference, the agreement row). With a DC input this figure is fixed by the first integrator's charge balance, so nearly any stable model meets it.
 - Trajectory: every cycle the model takes one step from the transistors' own outputs with the transistors' own bit, and the bench prints the RMS and the largest difference between the model's outputs and the transistors' at the next edge (traj_v1_rms_mv, traj_v1_max_mv, traj_v2_rms_mv, traj_v2_max_mv).
 
-The model is restarted every cycle because a free run on the transistors' bits integrates every small step error of the transistor integrators, and the second integrator integrates it again. On the tt run below a free run from cycle 32 ended 3.5 mV away on v1 and 230 mV away on v2, so that figure would measure the transistors' offset rather than the model.
+The model is restarted every cycle because a free run on the transistors' bits integrates every small step error of the transistor integrators, and the second integrator integrates it again. On the tt run of commit 2bc9a2a (`signoff sim`, extracted amp and bootswitch) a free run from cycle 32 ended 3.5 mV away on v1 and 230 mV away on v2, so that figure would measure the transistors' offset rather than the model.
 
 The trajectory bounds are set from the model's parameters and the bench's resolution, not from the compared trajectories, as the sum of four terms at the worst corner (slow_cold for tail and gain, fast_hot for the supply). The rule was written before any run was compared. Its gain term takes the slow_cold block run's gain, which was read after the tt trajectory and before the other two, and moved the v2 RMS bound from 0.48 to 0.49 mV.
 
@@ -356,7 +356,7 @@ The amp is drawn as two mirrored halves about a vertical centre line, so that ea
 - 10 um are left free beside both pair rows and beside the load group for the chopper's switches.
 - The bootswitch's nfets with their body on bottom sit in a p-well isolated by deep n-well, whose n-well ring is tied to vdd. Its two pfets with their body on top have their own n-well. The amp places the bootswitch cell three times.
 
-tests/test_layout_mirror.py reads the netlist that `signoff extract signoff/amp.toml amp` writes and compares the wiring capacitance of 16 mirrored pairs of nets, each pair's total and each coupling against its mirror, within 1 fF or 5 %, whichever is larger. It fails on a missing or unreadable netlist, so `make test` draws and extracts the amp first. The refresh caps' bottom plates and vrefp against vrefn differ by 1.2 to 2.3 fF, to p2 and vss, because of the two switches above, and stand as listed expected failures. Run on the extraction of the earlier drawing, whose trunks were ordered by net name, the same test finds 39 mismatches, among them the refresh caps' 11.6 against 26.8 fF.
+tests/test_layout_mirror.py reads the netlist that `signoff extract signoff/amp.toml amp` writes and compares the wiring capacitance of 16 mirrored pairs of nets, each pair's total and each coupling against its mirror, within 1 fF or 5 %, whichever is larger. It fails on a missing or unreadable netlist, so `make test` draws and extracts the amp first. The refresh caps' bottom plates differ by 1.2 to 1.7 fF in total and to p2, vdd and vss, and vrefp against vrefn by 1.2 fF to vss, because of the two switches above. Both stand as listed expected failures (extraction of the drawing of commit c68a305, as `make test` writes it). Run on the extraction of the earlier drawing, whose trunks were ordered by net name, the same test finds 39 mismatches, among them the refresh caps' 11.6 against 26.8 fF.
 
 `signoff run signoff/amp.toml` finds no DRC error in KLayout's kit deck or in Magic's full rules, netgen matches both cells, the amp's gain row holds on its extracted netlist at every corner (86.4, 82.3 and 83.4 dB, CI run of commit c68a305), and its last line is SIGNOFF PASS. The drawn amp covers 58164 um2 and the bootswitch 1878 um2 (the same run's area figures). The mirrored drawing with its vss shields and mirrored risers takes 1.8 times the area of the earlier one (32278 um2). The planted fault tests/faults/pair_finger.patch wires one pair finger to the other input, and LVS catches it. Magic extracts the nulling resistors as sky130_fd_pr__res_high_po_1p41, the kit's wrapper of res_high_po at w = 1.41 um. In the amp's configuration the bias cell and the integrator's network are simulated from their schematics, as parts of the bench.
 
