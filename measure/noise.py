@@ -35,23 +35,13 @@ def band_integral(freq, density_v2, low=BAND[0], high=BAND[1]):
     Each segment is integrated as S_i (f/f_i)^alpha, which is exact for a flat and
     for a 1/f density on any grid.
     """
-    freq, density_v2 = _check_spectrum(freq, density_v2)
+    freq, density_v2 = _check_density(freq, density_v2, positive=True)
     if freq[0] > low or freq[-1] < high:
         raise MeasureError(f"density spans {freq[0]:g} Hz to {freq[-1]:g} Hz, not {low:g} Hz to {high:g} Hz")
     inside = (freq > low) & (freq < high)
     if np.count_nonzero(inside) < MIN_BAND_POINTS:
         raise MeasureError(f"{np.count_nonzero(inside)} points between {low:g} Hz and {high:g} Hz")
-
-    grid = np.concatenate([[low], freq[inside], [high]])
-    values = np.exp(np.interp(np.log(grid), np.log(freq), np.log(density_v2)))
-    ratio = grid[1:] / grid[:-1]
-    alpha = np.log(values[1:] / values[:-1]) / np.log(ratio)
-    near_inverse = np.abs(alpha + 1) < 1e-9
-    exponent = np.where(near_inverse, 1.0, alpha + 1)
-    segments = np.where(near_inverse,
-                        values[:-1] * grid[:-1] * np.log(ratio),
-                        values[:-1] * grid[:-1] * (ratio ** exponent - 1) / exponent)
-    return float(np.sum(segments))
+    return float(power_between(freq, density_v2, low, high)[0])
 
 
 def white_level(freq, density_v2, fu):
@@ -60,7 +50,7 @@ def white_level(freq, density_v2, fu):
     Leftover flicker and the rise toward fu both add to the density, so the
     minimum lies closest to the flat part and errs high.
     """
-    freq, density_v2 = _check_spectrum(freq, density_v2)
+    freq, density_v2 = _check_density(freq, density_v2, positive=True)
     window = (freq >= FLAT_START) & (freq <= fu)
     if np.count_nonzero(window) < MIN_FLAT_POINTS:
         raise MeasureError(f"{np.count_nonzero(window)} points between {FLAT_START:g} Hz and fu {fu:g} Hz")
@@ -207,32 +197,27 @@ def power_between(freq, density_v2, low, high):
     if np.any(low < freq[0]) or np.any(high > freq[-1]) or np.any(high < low):
         raise MeasureError(f"an interval lies outside {freq[0]:g} Hz to {freq[-1]:g} Hz")
 
-    edges = freq[:-1], freq[1:]
-    with np.errstate(divide="ignore", invalid="ignore"):
-        alpha = np.log(density_v2[1:] / density_v2[:-1]) / np.log(edges[1] / edges[0])
-        ratio = edges[1] / edges[0]
-        whole = np.where(np.abs(alpha + 1) < 1e-9, density_v2[:-1] * edges[0] * np.log(ratio),
-                         density_v2[:-1] * edges[0] * (ratio ** (alpha + 1) - 1) / (alpha + 1))
-    positive = (density_v2[:-1] > 0) & (density_v2[1:] > 0)
-    whole = np.where(positive, whole, (density_v2[:-1] + density_v2[1:]) / 2 * (edges[1] - edges[0]))
+    whole = _segment_power(freq[:-1], freq[1:], density_v2[:-1], density_v2[1:], freq[1:])
     segments = np.concatenate([[0.0], np.cumsum(whole)])
 
     def cumulative(x):
         index = np.clip(np.searchsorted(freq, x, side="right") - 1, 0, freq.size - 2)
-        start, stop = freq[index], freq[index + 1]
-        first, last = density_v2[index], density_v2[index + 1]
-        with np.errstate(divide="ignore", invalid="ignore"):
-            alpha = np.log(last / first) / np.log(stop / start)
-            ratio = x / start
-            near_inverse = np.abs(alpha + 1) < 1e-9
-            power = np.where(near_inverse, first * start * np.log(ratio),
-                             first * start * (ratio ** (alpha + 1) - 1) / (alpha + 1))
-        slope = (last - first) / (stop - start)
-        linear = first * (x - start) + slope * (x - start) ** 2 / 2
-        positive = (first > 0) & (last > 0)
-        return segments[index] + np.where(positive, power, linear)
+        return segments[index] + _segment_power(freq[index], freq[index + 1], density_v2[index],
+                                                density_v2[index + 1], x)
 
     return cumulative(high) - cumulative(low)
+
+
+def _segment_power(start, stop, first, last, x):
+    """Power from start to x of segments running from (start, first) to (stop, last)."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        alpha = np.log(last / first) / np.log(stop / start)
+        ratio = x / start
+        near_inverse = np.abs(alpha + 1) < 1e-9
+        power = np.where(near_inverse, first * start * np.log(ratio),
+                         first * start * (ratio ** (alpha + 1) - 1) / (alpha + 1))
+    linear = first * (x - start) + (last - first) / (stop - start) * (x - start) ** 2 / 2
+    return np.where((first > 0) & (last > 0), power, linear)
 
 
 def folded_band_power(freq, density_v2, fs, band=BAND):
@@ -368,7 +353,7 @@ def model_noise(folder, fu1, fs, osr=OSR):
     return white * osr / (math.pi / 2 * fu1), flicker / math.log(BAND[1] / BAND[0])
 
 
-def _check_density(freq, density_v2):
+def _check_density(freq, density_v2, positive=False):
     freq = np.asarray(freq, dtype=float)
     density_v2 = np.asarray(density_v2, dtype=float)
     if freq.ndim != 1 or freq.shape != density_v2.shape or freq.size < 2:
@@ -377,22 +362,10 @@ def _check_density(freq, density_v2):
         raise MeasureError("density holds a non-finite value")
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise MeasureError("frequency must be positive and rising")
+    if positive and np.any(density_v2 <= 0):
+        raise MeasureError("density must be positive")
     if np.any(density_v2 < 0):
         raise MeasureError("density must not be negative")
-    return freq, density_v2
-
-
-def _check_spectrum(freq, density_v2):
-    freq = np.asarray(freq, dtype=float)
-    density_v2 = np.asarray(density_v2, dtype=float)
-    if freq.ndim != 1 or freq.shape != density_v2.shape or freq.size < 2:
-        raise MeasureError("frequency and density must be matching arrays of two points or more")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density_v2))):
-        raise MeasureError("density holds a non-finite value")
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequency must be positive and rising")
-    if np.any(density_v2 <= 0):
-        raise MeasureError("density must be positive")
     return freq, density_v2
 
 
