@@ -1,18 +1,16 @@
 #!/usr/bin/env python3
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.blocks import BlockError, environment, flatten  # noqa: E402
+from model.blocks import BlockError, environment, run_deck  # noqa: E402
 
 DECK = "benches/cm_held.sp"
 FIGURES = ("cm_held_pos_mv", "cm_held_neg_mv", "cm_error_pos_mv", "cm_error_neg_mv",
            "held_diff_pos_v", "held_diff_neg_v")
-NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -71,31 +69,13 @@ def schematic_netlist(extracted):
 
 
 def run(folder, name, netlist):
-    header = environment("SIGNOFF_HEADER")
-    body = flatten(DECK).splitlines()
-    text = "\n".join([body[0], f".include {header}", f".include {netlist}"] + body[1:]) + "\n"
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with log.open("w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=3600)
-        except subprocess.TimeoutExpired:
-            raise BlockError(f"{name}: ngspice ran over 3600 s") from None
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BlockError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    errors = [line for line in output.splitlines() if line.strip().lower().startswith("error")]
-    if errors:
-        raise BlockError(f"{name}: {errors[0].strip()} (see {log})")
-
-    figures = {}
+    figures = run_deck(DECK, folder, name, netlist=netlist)
+    output = (folder / f"{name}.log").read_text(errors="replace")
     for figure in FIGURES:
-        matches = re.findall(rf"^\s*{figure}\s*=\s*{NUMBER}\s*$", output, re.MULTILINE)
-        if len(matches) != 1:
-            raise BlockError(f"{name}: {len(matches)} values of {figure} (see {log})")
-        figures[figure] = float(matches[0])
-    return figures
+        count = len(re.findall(rf"^\s*{figure}\s*=", output, re.MULTILINE))
+        if count != 1 or figure not in figures:
+            raise BlockError(f"{name}: {count} values of {figure} (see {folder / f'{name}.log'})")
+    return {figure: figures[figure] for figure in FIGURES}
 
 
 def main():

@@ -96,10 +96,11 @@ def environment(name):
     return value
 
 
-def run_deck(deck, folder, name, timeout=3600):
-    """Run one deck at the sign-off corner and return its printed figures."""
+def run_deck(deck, folder, name, timeout=3600, netlist=None):
+    """Run one deck at the sign-off corner, on the sign-off netlist unless another is given,
+    and return its printed figures."""
     header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
+    netlist = netlist or environment("SIGNOFF_NETLIST")
     body = drawn_nets(flatten(deck)).splitlines()
     title = body[0]
     text = "\n".join([title, f".include {header}", f".include {netlist}"] + body[1:]) + "\n"
