@@ -358,8 +358,8 @@ named, unless a row says otherwise. The CI figures are in the README.
        amp reads 17.21, 16.87 and 17.50 uV at tt, slow_cold and fast_hot (``noise`` on commit
        f9c2208). The budget then asks for 3 x 15.5 um of Cc. Units of 16 and 16.75 um were
        tried against the slew rows and did not close them, so 3 x 17.5 um stays and the miss is
-       listed. The model still takes its white and flicker figures from the old split, which
-       is listed with its reason.
+       listed. The model still takes its white and flicker figures from the old split, for the
+       reason given in the README's noise section.
      - ``noise`` row at every corner; tests/test_noise.py with a conductance planted on one
        virtual ground and across both (factors 1 and 2); tests/test_budget.py
    * - R31

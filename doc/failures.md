@@ -18,6 +18,8 @@ Each entry is a failure met while the design was built, with its cause and its f
 
   At tt and fast_hot the output finished slewing before the virtual grounds' common mode came back within 10 mV of its p1 level, so the chord search saw only the settling tail. Slow_cold, the corner that misses, gained only 0.15 to 0.3 V/us. The drawn 3 x 17.5 um stays and the slew rows stay open.
 
+  Two bench faults remain from these runs and are not mended. The slew bench opens its chord search only once the virtual grounds' common mode has recovered, so it cannot judge a Cc below 17.5 um. The loop and noise fixtures tie only the boosted node's offset of the vrefp DAC bootswitch, so its .op can still find the switch off with another Cc. Neither touches the drawn 17.5 um, whose chord and operating point were read correctly at every corner, and no row fails on either. Both must be mended before Cc is tried again.
+
 ## Switches, comparator and phases
 
 - **Drawn bootswitch too slow at slow_cold.** On the extracted cell the switch took 23 ns at slow_cold against 20 ns. The layout puts about 55 fF on the boosted top and gate nodes (the top n-well, wiring and the gates they drive), so the 206 fF boost cap lifted the gate by 79 % of VDD instead of 91 %, and the main device ran near VGS 1.1 V. The boost cap is now 12 x 12 um (295 fF) and the main device 4 um wide, for 18.7 ns at slow_cold (19.1 ns at worst over 10 mismatch samples).
